@@ -1,0 +1,1 @@
+# sopwise, a compute-in-memory column sizer for SKY130

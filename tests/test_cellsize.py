@@ -1,0 +1,56 @@
+# Cell sizing equations against hand calculations
+import pytest
+
+from sopwise.cellsize import beta_ratio, equation_sizes, pull_up_ratio
+
+
+def test_beta_ratio_hand_value():
+    print("beta ratio at 1.8 V, Vtn 0.5 V, read bump of a quarter of Vtn")
+    # (1.8 - 0.125 - 0.5)^2 / (2 ((1.8 - 0.5) 0.125 - 0.125^2 / 2)) = 1.380625 / 0.309375
+    assert beta_ratio(1.8, 0.5) == pytest.approx(4.462626, rel=1e-5)
+    # half of Vtn: 1.1025 / 0.5875
+    assert beta_ratio(1.8, 0.5, bump=0.5) == pytest.approx(1.876596, rel=1e-5)
+
+
+def test_pull_up_ratio_hand_value():
+    print("pull-up ratio at 1.8 V, Vtn 0.5 V, |Vtp| 0.6 V, kn/kp 3.75")
+    # 2 * 3.75 * ((1.8 - 0.5) 0.5 - 0.5^2 / 2) / (1.8 - 0.6)^2 = 7.5 * 0.525 / 1.44
+    assert pull_up_ratio(1.8, 0.5, 0.6, 300e-6, 80e-6) == pytest.approx(2.734375, rel=1e-9)
+
+
+def corner_point(vdd, vthn, vthp, kn, kp):
+    return {"vdd": vdd, "vthn": vthn, "vthp": vthp, "kn": kn, "kp": kp}
+
+
+@pytest.mark.parametrize("order", [("weak", "strong"), ("strong", "weak")])
+def test_worst_corner_is_taken_in_either_order(order):
+    print(f"corners in the order {order}")
+    points = {
+        # a low threshold needs the larger beta ratio and allows the smaller pull-up ratio
+        "weak": corner_point(1.8, 0.4, 0.6, 100e-6, 80e-6),
+        "strong": corner_point(1.8, 0.7, 0.6, 300e-6, 40e-6),
+    }
+    ordered = {name: points[name] for name in order}
+    sizes, beta, ratio = equation_sizes(ordered)
+    assert beta == pytest.approx(beta_ratio(1.8, 0.4))
+    assert ratio == pytest.approx(pull_up_ratio(1.8, 0.4, 0.6, 100e-6, 80e-6))
+    # 1.69 / 0.27 = 6.259, times the 0.42 um access width is 2.629 um, rounded up
+    assert sizes["pull_down"][0] == pytest.approx(2.63)
+
+
+def test_weak_write_lengthens_the_pull_up():
+    print("a pull-up ratio below one lengthens the pull-up")
+    points = {"fs": corner_point(1.62, 0.8, 0.3, 70e-6, 30e-6)}
+    sizes, _beta, ratio = equation_sizes(points)
+    assert ratio < 1
+    width, length = sizes["pull_up"]
+    assert width == pytest.approx(0.42)
+    assert (width / length) <= ratio * 0.42 / 0.15 + 1e-9
+
+
+def test_pull_down_never_below_least_width():
+    print("a beta ratio below one keeps the pull-down at the least width")
+    # a made-up threshold of 1.2 V: 0.09 / 0.27 = 0.333
+    sizes, beta, _ratio = equation_sizes({"tt": corner_point(1.8, 1.2, 0.68, 72e-6, 34e-6)})
+    assert beta < 1
+    assert sizes["pull_down"][0] == pytest.approx(0.42)

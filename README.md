@@ -1,0 +1,47 @@
+# sopwise
+
+sopwise sizes, simulates and draws a compute-in-memory SRAM column on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and res_xhigh_po). The column is built on a reduced-swing 8T cell: a 6T core plus two NMOS clamps that tie BL and BLB to a clamp rail VCL while the row's word line is on. A latch sense amplifier reads one row, and two comparators turn two-row AND counts of 0, 1 and 2 into a thermometer code.
+
+This release holds the bit cell, sopwise_cell, from first sizes to a signed-off layout. The rest of the column is listed in signoff/pending until it is built.
+
+## Set-up
+
+You need the tools of a SKY130 analog flow on your PATH (ngspice, xschem, Magic, Netgen, KLayout and the `signoff` command) and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`, with `$PDK` set to `sky130A`). Then run, from a clone:
+
+```
+pip install -e ".[test]" && make size all && signoff run signoff/sopwise.toml
+make test
+```
+
+The first command sizes the cell, confirms it in batch ngspice, draws the schematic and the layout and signs them off. The second runs the tests. `.ci/run` runs both, after installing the Debian and Python packages it uses.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every layout, netlist and bench of the project at the five corners of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on the items listed in signoff/pending, each with its reason, and is not signed off. CI prints that list on every run.
+
+## The bit cell
+
+| Port | Direction | Use |
+|---|---|---|
+| BL, BLB | inout | bitlines, vertical on met1 between grounded met1 shields |
+| WL | input | word line, horizontal |
+| VCL | supply | clamp rail |
+| VDD, VSS | supply | core supply and taps |
+
+The cell's devices are two pull-down and two access nfets, two pull-up pfets and two clamp nfets from BL and BLB to VCL with their gates on WL.
+
+## Flow
+
+| Step | Command | Output |
+|---|---|---|
+| Size | `make size` | sizes/column16.yaml, written only after batch ngspice meets read_snm and read_snm_eq2 at every corner on the schematic |
+| Draw schematics | `make schematics` | xschem/sopwise_cell.sch and .sym, typed out from the sizes by `python3 -m sopwise.schematic`, netlisted by xschem into build/netlists |
+| Draw layout | `make gds` | build/gds/sopwise_cell.gds, devices from Magic's device generators placed and wired by a klayout.db script |
+| Abstract | `make lef` | build/lef/sopwise_cell.lef, compared with the committed lef/sopwise_cell.lef |
+| Sign off | `signoff run signoff/sopwise.toml` | DRC, LVS, extraction and the benches on the extracted cell at every corner |
+
+The sizing step takes the threshold and transconductance of both device types from ngspice operating points at each corner, sizes the pull-down from the square-law read condition and the pull-up from the write condition, and then runs benches/snm.spice on the schematic. The sizes file records the equation figures, the worst corner of each confirmed row and the command that made it.
+
+## Benches
+
+benches/snm.spice forces one storage node at a time through a series resistor with both bitlines and the word line at the supply, and writes the two transfer curves. Its post script (`python3 -m sopwise.snm`) prints read_snm_mv, the side of the largest square in the smaller lobe of the butterfly, and read_snm_eq2_mv, the root-sum of the high and low noise margins at the unity-gain points of the same curves (*Read stability and power analysis of a proposed novel 8 transistor static random access memory cell in 45 nm technology*, section 4.1).
