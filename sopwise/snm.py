@@ -27,6 +27,10 @@ class SnmError(Exception):
     """A butterfly file or curve that gives no read SNM."""
 
 
+class NegativeMarginError(SnmError):
+    """The curves were read, but a unity-gain margin of eq. (2) is negative."""
+
+
 @dataclass(frozen=True)
 class TransferCurve:
     sweep: np.ndarray
@@ -221,7 +225,7 @@ def eq2_margins(forward, reverse):
     NMH = VOH of g - VIH of f and NML = VIL of g - VOL of f. In the state with
     Q low, f and g swap. A state's SNM is sqrt(NMH**2 + NML**2), and the
     smaller state is the cell's. A negative NMH or NML would square away, so
-    it raises SnmError instead.
+    it raises NegativeMarginError instead.
     """
     forward_points = unity_gain_points(forward)
     reverse_points = unity_gain_points(reverse)
@@ -231,7 +235,7 @@ def eq2_margins(forward, reverse):
         nmh = driving.voh - driven.vih
         nml = driving.vil - driven.vol
         if nmh < 0 or nml < 0:
-            raise SnmError(
+            raise NegativeMarginError(
                 f"state {name}: NMH {nmh * 1e3:.2f} mV, NML {nml * 1e3:.2f} mV, "
                 "a negative margin has no eq. (2) value"
             )
@@ -275,12 +279,16 @@ def main():
         print(f"sopwise.snm: {error}", file=sys.stderr)
         return 1
 
-    # print each figure that exists, and fail the run when either does not
+    # A negative eq. (2) margin is a measured failure of the cell, not of the
+    # run: print the square and leave read_snm_eq2_mv out, so that signoff
+    # fails that row for want of a value and still judges the square.
     status = 0
     for figure, method in (("read_snm_mv", lambda: largest_square(forward, reverse)),
                            ("read_snm_eq2_mv", lambda: eq2_margins(forward, reverse))):
         try:
             print(f"{figure} = {method().smallest * 1e3:.2f}")
+        except NegativeMarginError as error:
+            print(f"sopwise.snm: {figure} has no value: {error}", file=sys.stderr)
         except SnmError as error:
             print(f"sopwise.snm: {figure}: {error}", file=sys.stderr)
             status = 1

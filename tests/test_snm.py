@@ -290,3 +290,15 @@ def test_command_fails_without_figures(tmp_path, fault):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("sopwise.snm: ")
+
+
+# The wide-access case is the bench's own output at ff with the access devices
+# widened to 1.5 um on the schematic. Its square is below the limit and its
+# low-side unity-gain margin is negative.
+def test_negative_margin_prints_the_square_alone(tmp_path):
+    shutil.copy(CASES / "snm_ff_wide_access_fwd.txt", tmp_path / snm.FORWARD_FILE)
+    shutil.copy(CASES / "snm_ff_wide_access_rev.txt", tmp_path / snm.REVERSE_FILE)
+    result = run_command(tmp_path, "1.98")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "read_snm_mv = 107.74\n"
+    assert "read_snm_eq2_mv has no value" in result.stderr
