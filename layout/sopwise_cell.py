@@ -2,12 +2,14 @@
 # sopwise_cell layout
 
 import argparse
-import math
 import pathlib
 import sys
 
 import klayout.db as db
-import yaml
+
+# read the sizes with the tool's own reader
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from sopwise.sizes import SizesError, read_cell_sizes  # noqa: E402
 
 CELL = "sopwise_cell"
 
@@ -75,49 +77,16 @@ NDIFF_TO_NWELL = 340
 IMPLANT_ENCLOSURE = 125
 
 
-class SizesError(Exception):
-    pass
-
-
-def to_nm(value, where):
-    """A size in um as whole nm on the manufacturing grid."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizesError(f"{where} is not a number: {value!r}")
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
-        raise SizesError(f"{where} = {value} is off the {GRID} nm grid")
-    return nm
-
-
 def read_sizes(path):
-    """The cell's device sizes as {role: (w_nm, l_nm)}."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise SizesError(f"cannot read {path}: {problem.strerror}") from None
-    try:
-        data = yaml.safe_load(text)
-    except yaml.YAMLError as problem:
-        raise SizesError(f"{path} is not YAML: {problem}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("cell"), dict):
-        raise SizesError(f"{path} has no 'cell' table")
-    cell = data["cell"]
-    unknown = sorted(set(cell) - set(ROLES))
-    if unknown:
-        raise SizesError(f"{path}: unknown cell devices {', '.join(map(str, unknown))}")
+    """The cell's device sizes as {role: (w_nm, l_nm)}, within the drawable range."""
     sizes = {}
-    for role in ROLES:
-        entry = cell.get(role)
-        if not isinstance(entry, dict) or set(entry) != {"w", "l"}:
-            raise SizesError(f"{path}: cell.{role} must be {{w, l}}")
-        width = to_nm(entry["w"], f"cell.{role}.w")
-        length = to_nm(entry["l"], f"cell.{role}.l")
+    for role, (width_um, length_um) in read_cell_sizes(path).items():
+        width, length = round(width_um * 1000), round(length_um * 1000)
         if not WIDTH_RANGE[0] <= width <= WIDTH_RANGE[1]:
-            raise SizesError(f"cell.{role}.w = {width / 1000} um is outside "
+            raise SizesError(f"cell.{role}.w = {width_um} um is outside the drawable "
                              f"{WIDTH_RANGE[0] / 1000} to {WIDTH_RANGE[1] / 1000} um")
         if not LENGTH_RANGE[0] <= length <= LENGTH_RANGE[1]:
-            raise SizesError(f"cell.{role}.l = {length / 1000} um is outside "
+            raise SizesError(f"cell.{role}.l = {length_um} um is outside the drawable "
                              f"{LENGTH_RANGE[0] / 1000} to {LENGTH_RANGE[1] / 1000} um")
         sizes[role] = (width, length)
     return sizes

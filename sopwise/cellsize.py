@@ -1,15 +1,4 @@
 # First sizes of the bit cell
-"""Size the 8T cell from the beta-ratio and pull-up-ratio conditions and
-confirm the read SNM on the schematic in batch ngspice at every corner.
-
-Square-law read condition (access saturated, pull-down in triode, the node
-holding 0 may rise to READ_BUMP of the pull-down threshold):
-    beta = (W/L)pd / (W/L)ax = (VDD - V - Vtn)^2 / (2 ((VDD - Vtn) V - V^2 / 2))
-Square-law write condition (pull-up saturated, access in triode, the node
-holding 1 must fall to the pull-down threshold Vtn):
-    ratio = (W/L)pu / (W/L)ax <= 2 (kn / kp) ((VDD - Vtn) Vtn - Vtn^2 / 2) / (VDD - |Vtp|)^2
-"""
-
 import argparse
 import math
 import shutil
@@ -60,9 +49,13 @@ class SizingError(RuntimeError):
 
 def read_corners(limits="signoff/sopwise.limits.toml"):
     """Return the corners of the specification's limits file."""
-    with open(limits, "rb") as handle:
-        data = tomllib.load(handle)
-    corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])]
+    try:
+        with open(limits, "rb") as handle:
+            data = tomllib.load(handle)
+        corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+                   for c in data.get("corner", [])]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"cannot read the corners of {limits}: {error}") from error
     if not corners:
         raise SizingError(f"{limits} lists no corner")
     return corners
@@ -83,13 +76,23 @@ def operating_point(corner, folder):
 
 
 def beta_ratio(vdd, vthn, bump=READ_BUMP):
-    """Return the least pull-down to access ratio of the read condition."""
+    """Return the least pull-down to access ratio of the read condition.
+
+    The access device is saturated and the pull-down in triode while the node
+    holding 0 rises by V = bump * Vtn, so with equal k':
+    beta = (VDD - V - Vtn)^2 / (2 ((VDD - Vtn) V - V^2 / 2)).
+    """
     rise = bump * vthn
     return (vdd - rise - vthn) ** 2 / (2 * ((vdd - vthn) * rise - rise ** 2 / 2))
 
 
 def pull_up_ratio(vdd, vthn, vthp, kn, kp):
-    """Return the largest pull-up to access ratio of the write condition."""
+    """Return the largest pull-up to access ratio of the write condition.
+
+    The pull-up is saturated and the access device in triode while the node
+    holding 1 is pulled down to Vtn:
+    ratio = 2 (kn / kp) ((VDD - Vtn) Vtn - Vtn^2 / 2) / (VDD - |Vtp|)^2.
+    """
     return 2 * (kn / kp) * ((vdd - vthn) * vthn - vthn ** 2 / 2) / (vdd - vthp) ** 2
 
 
@@ -128,6 +131,9 @@ def netlist_cell(sizes, folder):
     (folder / "sopwise_cell.sym").write_text(cell_symbol("candidate sizes"))
     rc = kit.kit_file(kit.XSCHEM_RC)
     netlist = folder / "sopwise_cell.spice"
+
+    # xschem may exit without a netlist when HOME has no .xschem folder
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
                "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(folder.resolve()), "-N", netlist.name, "sopwise_cell.sch"]

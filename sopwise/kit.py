@@ -1,7 +1,4 @@
 # Kit names and rules
-"""Every name, path and rule of the process kit lives here, so that a port
-to another kit changes this module alone."""
-
 import os
 from pathlib import Path
 

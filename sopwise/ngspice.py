@@ -1,12 +1,4 @@
 # Batch ngspice runner
-"""Run a deck in batch ngspice in a folder of its own and read its figures.
-
-Each run has one thread, its own folder and a header that loads the kit's
-models at one corner. Figures come from "name = value" lines; a run that
-errors, prints an unparsed figure or prints nothing is a failure, and its log
-is kept in the run folder.
-"""
-
 import math
 import os
 import re

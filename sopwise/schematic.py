@@ -1,10 +1,4 @@
 # xschem schematic and symbol of the bit cell
-"""Type out xschem/sopwise_cell.sch and .sym from a sizes file.
-
-The schematic is regular, so it is written by this script rather than drawn:
-every device terminal carries a net label, and the ports are xschem pins.
-"""
-
 import argparse
 import sys
 from pathlib import Path

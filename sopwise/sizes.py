@@ -1,6 +1,4 @@
-# Sizes file reader and writer
-"""Read and write sizes/<design>.yaml, the confirmed device sizes."""
-
+# Sizes file reader
 from pathlib import Path
 
 import yaml

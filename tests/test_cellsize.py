@@ -54,3 +54,59 @@ def test_pull_down_never_below_least_width():
     sizes, beta, _ratio = equation_sizes({"tt": corner_point(1.8, 1.2, 0.68, 72e-6, 34e-6)})
     assert beta < 1
     assert sizes["pull_down"][0] == pytest.approx(0.42)
+
+
+def test_corners_come_from_the_limits_file(tmp_path):
+    print("the corners are read from a limits file, and a file with none fails")
+    from sopwise.cellsize import SizingError, read_corners
+    corners = read_corners("signoff/sopwise.limits.toml")
+    assert [corner.name for corner in corners] == ["tt", "ss", "ff", "sf", "fs"]
+    assert corners[1].vdd == pytest.approx(1.62) and corners[1].temp == pytest.approx(125)
+    empty = tmp_path / "empty.limits.toml"
+    empty.write_text('kind = "analog"\n')
+    with pytest.raises(SizingError, match="no corner"):
+        read_corners(empty)
+    garbled = tmp_path / "garbled.limits.toml"
+    garbled.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(SizingError, match="cannot read"):
+        read_corners(garbled)
+    with pytest.raises(SizingError, match="cannot read"):
+        read_corners(tmp_path / "absent.limits.toml")
+
+
+def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a read SNM below its limit at one corner leaves the sizes file unwritten")
+    from sopwise import cellsize
+    from sopwise.ngspice import Corner
+    corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
+    point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
+    monkeypatch.setattr(cellsize, "read_corners", lambda: corners)
+    monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
+    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: {
+        "tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0},
+        "sf": {"read_snm_mv": 149.9, "read_snm_eq2_mv": 500.0},
+    })
+    out = tmp_path / "sizes.yaml"
+    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work")]) == 1
+    assert not out.exists()
+    assert "read_snm_mv at sf is 149.9 mV, 0.1 mV short" in capsys.readouterr().err
+
+
+def test_met_rows_write_the_worst_corner(tmp_path, monkeypatch):
+    print("rows met just above the limit write the sizes with the worst corner of each")
+    import yaml
+    from sopwise import cellsize
+    from sopwise.ngspice import Corner
+    corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
+    point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
+    monkeypatch.setattr(cellsize, "read_corners", lambda: corners)
+    monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
+    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: {
+        "tt": {"read_snm_mv": 150.1, "read_snm_eq2_mv": 400.0},
+        "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 150.2},
+    })
+    out = tmp_path / "sizes.yaml"
+    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    data = yaml.safe_load(out.read_text())
+    assert data["confirmed"]["read_snm_mv"] == {"worst": 150.1, "corner": "tt", "limit_min": 150.0}
+    assert data["confirmed"]["read_snm_eq2_mv"] == {"worst": 150.2, "corner": "sf", "limit_min": 150.0}

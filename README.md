@@ -13,7 +13,7 @@ pip install -e ".[test]" && make size all && signoff run signoff/sopwise.toml
 make test
 ```
 
-The first command sizes the cell, confirms it in batch ngspice, draws the schematic and the layout and signs them off. The second runs the tests. `.ci/run` runs both, after installing the Debian and Python packages it uses.
+The first command sizes the cell for the specification in signoff/sopwise.limits.toml, confirms it in batch ngspice, draws the schematic and the layout and signs them off. The second runs the tests. `.ci/run` runs both, after installing the Debian and Python packages it uses.
 
 ## Sign-off
 
@@ -37,10 +37,21 @@ The cell's devices are two pull-down and two access nfets, two pull-up pfets and
 | Size | `make size` | sizes/column16.yaml, written only after batch ngspice meets read_snm and read_snm_eq2 at every corner on the schematic |
 | Draw schematics | `make schematics` | xschem/sopwise_cell.sch and .sym, typed out from the sizes by `python3 -m sopwise.schematic`, netlisted by xschem into build/netlists |
 | Draw layout | `make gds` | build/gds/sopwise_cell.gds, devices from Magic's device generators placed and wired by a klayout.db script |
-| Abstract | `make lef` | build/lef/sopwise_cell.lef, compared with the committed lef/sopwise_cell.lef |
+| Check abutment | `make check-abut` | a mirrored 2x2 tile of the cell in build/gds, checked with the kit's KLayout deck and Magic's full rules |
+| Abstract | `make lef` | build/lef/sopwise_cell.lef, compared by signoff with the committed lef/sopwise_cell.lef; `make update-lef` copies it there after a size change |
 | Sign off | `signoff run signoff/sopwise.toml` | DRC, LVS, extraction and the benches on the extracted cell at every corner |
 
 The sizing step takes the threshold and transconductance of both device types from ngspice operating points at each corner, sizes the pull-down from the square-law read condition and the pull-up from the write condition, and then runs benches/snm.spice on the schematic. The sizes file records the equation figures, the worst corner of each confirmed row and the command that made it.
+
+## Layout
+
+The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff run of CI). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell. Cells abut mirrored in rows and columns, and `make check-abut` checks a 2x2 tile of them.
+
+Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
+
+## Faults
+
+Three deliberate test bugs in tests/faults are planted by signoff in copies of the project, and each must be caught: both access devices widened to 1.5 um in the sizes file (caught by read_snm), a met1 short from a clamp's VCL terminal to BL (caught by LVS), and the n-well pulled into the p-tap (caught by DRC).
 
 ## Benches
 
