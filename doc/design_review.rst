@@ -59,7 +59,7 @@ Findings of the first review
      - Parallel stages take four times longer on 2 cores than on 8, so the plan's 30 minutes on 8 cores become about 99 minutes. A pytest sizing run at every corner would take 48 minutes alone.
      - serious
      - The budget is kept in core-minutes (95 in all, about 50 minutes on 2 cores). The pytest sizing run is three trials of the cell at one corner, and the optimiser is bounded by its trial count and runs each bench only at its row's worst corners.
-     - Open until doc/ci_budget.md records the run. Step 1 puts signoff in CI, and the recorded run must be pinned to two cores and give its time by stage.
+     - The CI budget page (doc/ci_budget.md) records a run of .ci/run pinned to two cores with its time by stage: 106 s in all for the bit cell (run of commit ef8828e). Each later step records a new run there.
    * - R10. The pattern row passes with wrong reads
      - A March test makes 320 reads, so a floor of 128 correct bits still passes with 192 wrong reads.
      - minor
@@ -74,7 +74,7 @@ Findings of the first review
      - One generated device with its contacts takes about 1.2 um2 at W = 0.42 um, so eight devices with the well gap and taps need about 11 um2 before any wiring.
      - minor
      - None to the row, because the floor comes from the device generators. The row stays a stretch target, the area model uses the drawn floor, and the datasheet reports the drawn area against 8 um2.
-     - The drawn area is reported by the signoff run as the stretch row cell_area. The area model against the drawn cell is open, and step 8 adds it with the least-area search. Step 10 puts the drawn area in the datasheet.
+     - The signoff run reports the drawn area as the stretch row cell_area: 12.564 um2 (2.400 x 5.235 um, in the pinned CI run of commit ef8828e), missed against 8 um2 and listed in signoff/pending. The area model against the drawn cell is open, and step 8 adds it with the least-area search. Step 10 puts the drawn area in the datasheet.
 
 Cases of the second review
 --------------------------

@@ -74,15 +74,21 @@ def test_corners_come_from_the_limits_file(tmp_path):
         read_corners(tmp_path / "absent.limits.toml")
 
 
-def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
-    print("a read SNM below its limit at one corner leaves the sizes file unwritten")
+def fake_sizing(monkeypatch, figures):
+    """Stand in for the simulations of cellsize.main at two corners."""
     from sopwise import cellsize
     from sopwise.ngspice import Corner
     corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
     point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
     monkeypatch.setattr(cellsize, "read_corners", lambda: corners)
     monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
-    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: {
+    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: figures)
+    return cellsize
+
+
+def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a read SNM below its limit at one corner leaves the sizes file unwritten")
+    cellsize = fake_sizing(monkeypatch, {
         "tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0},
         "sf": {"read_snm_mv": 149.9, "read_snm_eq2_mv": 500.0},
     })
@@ -95,13 +101,7 @@ def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
 def test_met_rows_write_the_worst_corner(tmp_path, monkeypatch):
     print("rows met just above the limit write the sizes with the worst corner of each")
     import yaml
-    from sopwise import cellsize
-    from sopwise.ngspice import Corner
-    corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
-    point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
-    monkeypatch.setattr(cellsize, "read_corners", lambda: corners)
-    monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
-    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: {
+    cellsize = fake_sizing(monkeypatch, {
         "tt": {"read_snm_mv": 150.1, "read_snm_eq2_mv": 400.0},
         "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 150.2},
     })

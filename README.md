@@ -45,7 +45,7 @@ The sizing step takes the threshold and transconductance of both device types fr
 
 ## Layout
 
-The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff run of CI). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell. Cells abut mirrored in rows and columns, and `make check-abut` checks a 2x2 tile of them.
+The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell. Cells abut mirrored in rows and columns, and `make check-abut` checks a 2x2 tile of them.
 
 Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 
