@@ -95,7 +95,7 @@ A second review of the plan raised four cases. It gave no severities, so the one
    * - Case 1. A count with one input low
      - With weights 1, 1 and inputs 1, 0 only one word line rises, so one cell pulls BLB down against its own clamp alone. That is the ratio of a count of 2, and GE2 reports 2 where the count is 1. count_decode varies only the data of two raised rows, so it does not see this.
      - serious
-     - None chosen yet. The study confirms the case at tt on the schematic. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. Every count of 1 from a single raised row sits at the count-2 level. A dummy clamp pair per column, raised when exactly one input is 1, is one possible fix and was not simulated.
+     - None chosen yet. The study "Count with one input low" (run by benches/study_count_inputs.sh on the sizes of sizes/column16.yaml) confirms the case at tt on the schematic. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. Every count of 1 from a single raised row sits at the count-2 level. A dummy clamp pair per column, raised when exactly one input is 1, is one possible fix and was not simulated.
      - The study "Count with one input low" (tt, schematic, ideal sources). Open for the column, and step 6 adds the count bench.
      - still open
      - The column must decode all 16 combinations of inputs and weights, by a dummy clamp pair or another fix. The count bench runs all 16 at every corner and in the mismatch set, and a project row requires every one of them to decode.

@@ -9,6 +9,7 @@ import klayout.db as db
 
 # read the sizes with the tool's own reader
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from sopwise import kit  # noqa: E402
 from sopwise.sizes import SizesError, read_cell_sizes  # noqa: E402
 
 CELL = "sopwise_cell"
@@ -25,7 +26,7 @@ TAPS = {"ptap": "ptap", "ntap": "ntap"}
 # Drawn size range in nm
 WIDTH_RANGE = (420, 2500)
 LENGTH_RANGE = (150, 500)
-GRID = 5
+GRID = round(kit.GRID * 1000)
 
 # GDS layers (layer, datatype)
 NWELL = (64, 20)

@@ -7,6 +7,10 @@ import sys
 
 import klayout.db as db
 
+# take the port order from the schematic writer
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from sopwise.schematic import PORTS as CELL_PORTS  # noqa: E402
+
 # Routing layers
 METALS = [
     ("li1", (67, 20), (67, 16)),
@@ -14,16 +18,12 @@ METALS = [
     ("met2", (69, 20), (69, 16)),
 ]
 
-# Ports in schematic order
+# Ports in schematic order, with their LEF direction and use
+DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
+USES = {"VCL": "POWER", "VDD": "POWER", "VSS": "GROUND"}
 PORTS = {
-    "sopwise_cell": [
-        ("BL", "INOUT", "SIGNAL"),
-        ("BLB", "INOUT", "SIGNAL"),
-        ("WL", "INPUT", "SIGNAL"),
-        ("VCL", "INOUT", "POWER"),
-        ("VDD", "INOUT", "POWER"),
-        ("VSS", "INOUT", "GROUND"),
-    ],
+    "sopwise_cell": [(name, DIRECTIONS[direction], USES.get(name, "SIGNAL"))
+                     for name, direction in CELL_PORTS],
 }
 
 
