@@ -2,32 +2,39 @@
 PYTHON ?= python3
 DESIGN ?= column16
 SIZES ?= sizes/$(DESIGN).yaml
-XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = sopwise_cell
+BLOCKS = sopwise_cell sopwise_cell_tile3x3
+LEF_BLOCKS = sopwise_cell
+TOOL = sopwise/kit.py sopwise/sizes.py sopwise/schematic.py
 
-.PHONY: all size schematics netlists test signoff clean
+# Kit file by name, from the kit module
+kit_file = $(or $(shell $(PYTHON) -m sopwise.kit $(1)),$(error the kit has no $(1) file))
+
+.PHONY: all size schematics test signoff clean
 all: schematics gds lef
 
-# size the cell and confirm it on the schematic
+# Sizes, confirmed on the schematic
 size:
 	$(PYTHON) -m sopwise.cellsize --design $(DESIGN)
 
-# type out the schematics from the sizes, then netlist them with xschem
-schematics: $(CELLS:%=build/netlists/%.spice)
+# Schematics typed out from the sizes, netlisted by xschem
+schematics: $(BLOCKS:%=build/netlists/%.spice)
 
-xschem/sopwise_cell.sch xschem/sopwise_cell.sym &: $(SIZES) sopwise/schematic.py sopwise/sizes.py
-	$(PYTHON) -m sopwise.schematic --sizes $(SIZES) --out xschem
+xschem/%.sch xschem/%.sym: $(SIZES) $(TOOL)
+	$(PYTHON) -m sopwise.schematic --sizes $(SIZES) --out xschem --block $*
 
 build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlists $(HOME)/.xschem
 	rm -f $@
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	cd xschem && xschem -n -s -q -x --rcfile $(call kit_file,xschemrc) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlists -N $*.spice $*.sch
 	grep -q '^\.subckt $* ' $@
 
+# Subcells of the schematics
+build/netlists/sopwise_cell_tile3x3.spice: xschem/sopwise_cell.sch xschem/sopwise_cell.sym
+
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest
 
 signoff:
 	signoff run signoff/sopwise.toml

@@ -1,46 +1,44 @@
-# sopwise_cell layout rules
+# Layout rules of every block
+# A block is drawn by layout/BLOCK.py, which writes its device list for the
+# Magic step and then places and wires the generated devices.
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_MAGIC ?= magic
-LAYOUT_KIT = $(or $(PDK_ROOT),$(error PDK_ROOT is not set))/$(or $(PDK),sky130A)
-LAYOUT_SIZES ?= sizes/column16.yaml
-LAYOUT_WORK = build/layout/sopwise_cell
+LAYOUT_SIZES ?= $(SIZES)
 
-.PHONY: gds lef update-lef check-abut
+.PHONY: gds lef update-lef
+.PRECIOUS: build/layout/%/devices.txt build/layout/%/devices.done
 
-gds: build/gds/sopwise_cell.gds build/gds/sopwise_cell_tile2x2.gds
+gds: $(BLOCKS:%=build/gds/%.gds)
 
-lef: build/lef/sopwise_cell.lef
+lef: $(LEF_BLOCKS:%=build/lef/%.lef)
 
 # Device list
-$(LAYOUT_WORK)/devices.txt: $(LAYOUT_SIZES) layout/sopwise_cell.py
-	$(LAYOUT_PYTHON) layout/sopwise_cell.py devices $(LAYOUT_SIZES) $@
+build/layout/%/devices.txt: $(LAYOUT_SIZES) layout/%.py $(TOOL)
+	$(LAYOUT_PYTHON) layout/$*.py devices $(LAYOUT_SIZES) $@
 
 # Devices from the kit's generators
-$(LAYOUT_WORK)/devices.done: $(LAYOUT_WORK)/devices.txt layout/sopwise_cell_devices.tcl
+build/layout/%/devices.done: build/layout/%/devices.txt layout/devices.tcl
 	rm -f $@
-	LAYOUT_DEVICE_LIST=$< LAYOUT_DEVICE_DIR=$(LAYOUT_WORK) $(LAYOUT_MAGIC) -dnull -noconsole \
-		-rcfile $(LAYOUT_KIT)/libs.tech/magic/$(or $(PDK),sky130A).magicrc layout/sopwise_cell_devices.tcl \
-		</dev/null >$(LAYOUT_WORK)/magic.log 2>&1 || { cat $(LAYOUT_WORK)/magic.log; exit 1; }
-	grep '^wrote ' $(LAYOUT_WORK)/magic.log
+	LAYOUT_DEVICE_LIST=$< LAYOUT_DEVICE_DIR=$(@D) $(LAYOUT_MAGIC) -dnull -noconsole \
+		-rcfile $(call kit_file,magicrc) layout/devices.tcl \
+		</dev/null >$(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	test "$$(grep -c '^wrote ' $(@D)/magic.log)" -eq "$$(grep -c . $<)" || \
+		{ cat $(@D)/magic.log; echo "magic did not write every device of $<"; exit 1; }
+	grep '^wrote ' $(@D)/magic.log || true
 	touch $@
 
-# Cell layout
-build/gds/sopwise_cell.gds: $(LAYOUT_WORK)/devices.done layout/sopwise_cell.py $(LAYOUT_SIZES)
-	$(LAYOUT_PYTHON) layout/sopwise_cell.py draw $(LAYOUT_SIZES) $(LAYOUT_WORK) $@
+# Block layout
+build/gds/%.gds: build/layout/%/devices.done layout/%.py $(LAYOUT_SIZES) $(TOOL)
+	$(LAYOUT_PYTHON) layout/$*.py draw $(LAYOUT_SIZES) build/layout/$* $@ $(filter build/gds/%,$^)
 
-# Mirrored 2 x 2 tile
-build/gds/sopwise_cell_tile2x2.gds: build/gds/sopwise_cell.gds layout/sopwise_cell_tile.py
-	$(LAYOUT_PYTHON) layout/sopwise_cell_tile.py $< $@ --rows 2 --columns 2
+# Subcells of the layouts
+build/gds/sopwise_cell_tile3x3.gds: build/gds/sopwise_cell.gds
 
-# Abstract
-build/lef/sopwise_cell.lef: build/gds/sopwise_cell.gds layout/sopwise_cell_lef.py
-	$(LAYOUT_PYTHON) layout/sopwise_cell_lef.py $< sopwise_cell $@
+# Abstract, with the ports of the schematic netlist
+build/lef/%.lef: build/gds/%.gds build/netlists/%.spice layout/lef.py $(TOOL)
+	$(LAYOUT_PYTHON) layout/lef.py $< build/netlists/$*.spice $* $@
 
-# Committed abstract
-update-lef: build/lef/sopwise_cell.lef
-	cp $< lef/sopwise_cell.lef
-
-# Tile DRC, KLayout deck and Magic
-check-abut: build/gds/sopwise_cell_tile2x2.gds layout/check_drc.py
-	$(LAYOUT_PYTHON) layout/check_drc.py $< sopwise_cell_tile2x2 build/layout/check-abut
+# Committed abstracts
+update-lef: $(LEF_BLOCKS:%=build/lef/%.lef)
+	cp $^ lef/

@@ -7,90 +7,34 @@ import sys
 
 import klayout.db as db
 
-# read the sizes with the tool's own reader
+# read the sizes and the kit with the tool's own modules
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sopwise import kit  # noqa: E402
-from sopwise.sizes import SizesError, read_cell_sizes  # noqa: E402
+from sopwise.kit import (  # noqa: E402
+    CONTACT, CONTACT_HALF, DIFF, DIFF_SPACE, IMPLANT_ENCLOSURE, LI, LI_LABEL, LI_SPACE, LICON, M1_SPACE,
+    M1_WIDTH, MCON, MCON_M1_END, MCON_M1_SIDE, MCON_SPACE_HALF, MET1, MET1_PIN, MET2, MET2_PIN,
+    NDIFF_TO_NWELL, NPC, NPC_ENCLOSURE, NPC_TO_GATE, NSDM, NWELL, NWELL_ENCLOSURE, PAD_END, PAD_SIDE,
+    POLY, POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_SPACE, POLY_TO_TAP, PSDM, RAIL_HALF,
+    STRAP_HALF, TAP_HALF_LENGTH, TAP_TO_NWELL, VIA, VIA_ENCLOSURE, VIA_HALF, VIA_PAD_HALF_HEIGHT,
+    VIA_PAD_HALF_WIDTH,
+)
+from sopwise.sizes import CELL_ROLES, SizesError, read_cell_sizes  # noqa: E402
 
 CELL = "sopwise_cell"
-
-# Device roles and kit devices
-ROLES = {
-    "pull_down": "nfet",
-    "pull_up": "pfet",
-    "access": "nfet",
-    "clamp": "nfet",
-}
-TAPS = {"ptap": "ptap", "ntap": "ntap"}
-
-# Drawn size range in nm
-WIDTH_RANGE = (420, 2500)
-LENGTH_RANGE = (150, 500)
 GRID = round(kit.GRID * 1000)
 
-# GDS layers (layer, datatype)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_PIN = (68, 16)
-VIA = (68, 44)
-MET2 = (69, 20)
-MET2_PIN = (69, 16)
-LI_LABEL = (67, 5)
+# Taps by name, Magic kind and long side
+TAPS = [("ptap", "ptap", "vertical"), ("ntap", "ntap", "horizontal")]
 
-# Logic rules in nm
-DIFF_SPACE = 270
-POLY_SPACE = 210
-CONTACT = 170
-CONTACT_HALF = 85
-POLY_CONTACT_TO_DIFF = 190
-POLY_CONTACT_TO_PDIFF = 235
-NPC_ENCLOSURE = 100
-NPC_TO_GATE = 90
-PAD_END = 165  # contact half width plus the 0.08 um end enclosure of poly and li
-PAD_SIDE = 135  # contact half width plus the 0.05 um side enclosure of poly
-LI_SPACE = 170
-LI_PAST_DIFF = 20
-M1_WIDTH = 140
-M1_SPACE = 140
-MCON_M1_SIDE = 30
-MCON_M1_END = 60
-VIA_HALF = 75
-VIA_ENCLOSURE = 55
-RAIL_HALF = 130
-STRAP_HALF = 75
-POLY_TO_TAP = 75
-VIA_PAD_HALF_WIDTH = 130
-VIA_PAD_HALF_HEIGHT = 160
-MCON_SPACE_HALF = 95
-TAP_TO_NWELL = 130
-TAP_HALF_LENGTH = 215
-NWELL_ENCLOSURE = 180
-NDIFF_TO_NWELL = 340
-IMPLANT_ENCLOSURE = 125
+
+class LayoutError(RuntimeError):
+    """A generated device is missing or not as the placement expects."""
 
 
 def read_sizes(path):
-    """The cell's device sizes as {role: (w_nm, l_nm)}, within the drawable range."""
-    sizes = {}
-    for role, (width_um, length_um) in read_cell_sizes(path).items():
-        width, length = round(width_um * 1000), round(length_um * 1000)
-        if not WIDTH_RANGE[0] <= width <= WIDTH_RANGE[1]:
-            raise SizesError(f"cell.{role}.w = {width_um} um is outside the drawable "
-                             f"{WIDTH_RANGE[0] / 1000} to {WIDTH_RANGE[1] / 1000} um")
-        if not LENGTH_RANGE[0] <= length <= LENGTH_RANGE[1]:
-            raise SizesError(f"cell.{role}.l = {length_um} um is outside the drawable "
-                             f"{LENGTH_RANGE[0] / 1000} to {LENGTH_RANGE[1] / 1000} um")
-        sizes[role] = (width, length)
-    return sizes
+    """Return the cell's device sizes as {role: (w_nm, l_nm)}."""
+    return {role: (round(width * 1000), round(length * 1000))
+            for role, (width, length) in read_cell_sizes(path).items()}
 
 
 def device_name(role):
@@ -98,26 +42,29 @@ def device_name(role):
 
 
 def write_device_list(sizes, path):
-    """The list that the Magic script reads: name, kind, w and l in um."""
-    lines = [f"{device_name(role)} {ROLES[role]} {width / 1000:.3f} {length / 1000:.3f}"
+    """Write the list that the Magic step reads, one device a line."""
+    lines = [f"{device_name(role)} mosfet {kit.generator(CELL_ROLES[role])} {width / 1000:.3f} {length / 1000:.3f}"
              for role, (width, length) in sizes.items()]
-    lines += [f"{device_name(tap)} {kind} 0 0" for tap, kind in TAPS.items()]
+    for name, kind, direction in TAPS:
+        contact, diffusion = kit.MAGIC_TAPS[kind]
+        lines.append(f"{device_name(name)} tap {contact} {diffusion} {direction} {kit.TAP_CONTACT_HALF:g} "
+                     f"{kit.TAP_LI_END:g} {kit.TAP_DIFF_PAST_LI:g}")
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
 
 class Device:
-    """A generated device cell and the features that the placement needs, in nm."""
+    """A generated device and its features for the placement, in nm."""
 
     def __init__(self, layout, folder, name):
         source = db.Layout()
         file = pathlib.Path(folder) / f"{name}.gds"
         if not file.is_file():
-            raise SizesError(f"missing device layout {file}; run the Magic step first")
+            raise LayoutError(f"missing device layout {file}; run the Magic step first")
         source.read(str(file))
         if not source.has_cell(name):
-            raise SizesError(f"{file} holds no cell {name}")
+            raise LayoutError(f"{file} holds no cell {name}")
         self.cell = layout.create_cell(name)
         self.cell.copy_tree(source.cell(name))
         self.name = name
@@ -125,17 +72,17 @@ class Device:
     def box(self, layer):
         box = self.cell.bbox_per_layer(self.cell.layout().layer(*layer))
         if box.empty():
-            raise SizesError(f"device {self.name} has nothing on layer {layer}")
+            raise LayoutError(f"device {self.name} has nothing on layer {layer}")
         return box
 
     def contacts(self):
-        """The two source or drain li boxes, left first."""
+        """Return the two source or drain li boxes, left first."""
         layout = self.cell.layout()
         diff = self.box(DIFF)
         boxes = [shape.bbox() for shape in self.cell.shapes(layout.layer(*LI)).each()
                  if shape.bbox().overlaps(diff)]
         if len(boxes) != 2:
-            raise SizesError(f"device {self.name} has {len(boxes)} diffusion contacts, not 2")
+            raise LayoutError(f"device {self.name} has {len(boxes)} diffusion contacts, not 2")
         return sorted(boxes, key=lambda box: box.left)
 
 
@@ -148,7 +95,7 @@ class Mosfet(Device):
         left, right = self.contacts()
         self.end_cap = gate.top - diff.top
         if diff.height() != width or gate.width() != length:
-            raise SizesError(f"device {self.name} is drawn {diff.height()} x {gate.width()} nm, "
+            raise LayoutError(f"device {self.name} is drawn {diff.height()} x {gate.width()} nm, "
                              f"not {width} x {length} nm")
         self.width, self.length = width, length
         self.center = diff.center()
@@ -156,9 +103,9 @@ class Mosfet(Device):
         self.extent = self.center.x - self.cell.bbox().left  # wells and implants included
         self.contact = right.center().x - self.center.x  # contact centre from the gate centre
         if left.center().x - self.center.x != -self.contact:
-            raise SizesError(f"device {self.name} is not symmetric about its gate")
+            raise LayoutError(f"device {self.name} is not symmetric about its gate")
 
-        # Generator well below the diffusion
+        # measure the generator's well below the diffusion
         well = self.cell.bbox_per_layer(layout.layer(*NWELL))
         self.well_below = 0 if well.empty() else diff.bottom - well.bottom
 
@@ -190,9 +137,9 @@ def snap_up(value):
 
 
 def draw(sizes, folder):
-    """The layout of sopwise_cell and its drawn size: (layout, width_nm, height_nm)."""
+    """Return the cell's layout, width and height in nm."""
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = kit.DBU_UM
     top = layout.create_cell(CELL)
     clamp, access, pull_down, pull_up = (Mosfet(layout, folder, role, sizes[role])
                                          for role in ("clamp", "access", "pull_down", "pull_up"))
@@ -200,7 +147,7 @@ def draw(sizes, folder):
     ntap = Device(layout, folder, device_name("ntap"))
     shapes = Shapes()
 
-    # Vertical met1 tracks
+    # lay out the vertical met1 tracks
     # The VSS pad keeps its contact and via 95 nm from the edge, so that the
     # mirrored neighbour's cuts stay clear of them.
     vss_cut = MCON_SPACE_HALF + CONTACT_HALF
@@ -208,7 +155,7 @@ def draw(sizes, folder):
     bitline = vss_pad[1] + M1_SPACE
     bitline_contact = (bitline + MCON_M1_SIDE, bitline + MCON_M1_SIDE + CONTACT)
 
-    # Clamp and access column
+    # place the clamp and access column
     # The clamp sits under the access device with its gate on the same line.
     upper = (clamp, access)
     gate1 = max(
@@ -217,7 +164,7 @@ def draw(sizes, folder):
         bitline_contact[1] + LI_SPACE + CONTACT_HALF - min(device.contact for device in upper),
     )
 
-    # Pull-down and pull-up column
+    # place the pull-down and pull-up column
     # The pull-down's storage-node contact lines up with the access device's.
     lower = (pull_down, pull_up)
     tap = (DIFF_SPACE // 2, DIFF_SPACE // 2 + CONTACT)
@@ -228,16 +175,16 @@ def draw(sizes, folder):
                 tap[1] + POLY_TO_TAP + max(device.length for device in lower) // 2 - shift)
     gate2 = gate1 + shift
 
-    # Word-line and VDD via pads
+    # place the word-line and VDD via pads
     pad_x = bitline + M1_WIDTH + M1_SPACE + VIA_PAD_HALF_WIDTH
 
-    # Cross-coupling contacts
+    # place the cross-coupling contacts
     inner = [gate2 + device.contact for device in lower]
     node = (min(inner) - CONTACT_HALF, max(inner) + CONTACT_HALF)
     cross_x = node[1] + LI_SPACE + CONTACT_HALF
     long2 = max(device.length for device in lower)
 
-    # Centre line
+    # find the centre line
     center = max(
         pad_x + VIA_PAD_HALF_WIDTH + M1_SPACE + M1_WIDTH // 2,
         *(gate1 + device.reach + DIFF_SPACE // 2 for device in upper),
@@ -249,7 +196,7 @@ def draw(sizes, folder):
     width = 2 * center
     cross_x2 = width - cross_x
 
-    # Rows from the bottom edge
+    # stack the rows from the bottom edge
     word_y = POLY_SPACE // 2 + PAD_END
     clamp_y = word_y + max(CONTACT_HALF + POLY_CONTACT_TO_DIFF,
                            CONTACT_HALF + NPC_ENCLOSURE + NPC_TO_GATE)
@@ -269,7 +216,7 @@ def draw(sizes, folder):
     supply_y = height - MCON_SPACE_HALF - CONTACT_HALF
     gap_y = clamp_y + clamp.width + DIFF_SPACE // 2
 
-    # Devices, mirrored on the right
+    # place the devices, mirrored on the right
     def place(device, x, y):
         anchor = device.center if isinstance(device, Mosfet) else device.box(LICON).center()
         for trans, at in ((db.Trans.R0, x), (db.Trans.M90, width - x)):
@@ -292,7 +239,7 @@ def draw(sizes, folder):
     def inner_of(device, gate):
         return gate + device.contact - CONTACT_HALF, gate + device.contact + CONTACT_HALF
 
-    # Word-line strap
+    # draw the word-line strap
     short1 = min(clamp.length, access.length)
     shapes.half(POLY, gate1 - clamp.length // 2, word_y, gate1 + clamp.length // 2, clamp_y)
     shapes.half(POLY, gate1 - PAD_SIDE, word_y - PAD_END, gate1 + PAD_SIDE, word_y + PAD_END)
@@ -306,7 +253,7 @@ def draw(sizes, folder):
     shapes.half(VIA, pad_x - VIA_HALF, word_y - VIA_HALF, pad_x + VIA_HALF, word_y + VIA_HALF)
     shapes.add(MET2, 0, word_y - RAIL_HALF, width, word_y + RAIL_HALF)
 
-    # Bitline contacts
+    # contact the bitlines
     clamp_outer, access_outer = outer(clamp, gate1), outer(access, gate1)
     shapes.half(LI, min(clamp_outer[0], access_outer[0]), clamp_y + clamp.width,
                 max(clamp_outer[1], access_outer[1]), access_y)
@@ -317,7 +264,7 @@ def draw(sizes, folder):
     shapes.half(MET1, bitline, gap_y - CONTACT_HALF - MCON_M1_END,
                 bitline + CONTACT + 2 * MCON_M1_SIDE, gap_y + CONTACT_HALF + MCON_M1_END)
 
-    # Clamps to VCL
+    # tie the clamps to VCL
     clamp_inner = inner_of(clamp, gate1)
     clamp_mid = clamp_y + clamp.width // 2
     shapes.add(LI, clamp_inner[0], clamp_mid - CONTACT_HALF, width - clamp_inner[0], clamp_mid + CONTACT_HALF)
@@ -326,20 +273,20 @@ def draw(sizes, folder):
     shapes.add(MET1, center - CONTACT_HALF - MCON_M1_SIDE, clamp_mid - CONTACT_HALF - MCON_M1_END,
                center + CONTACT_HALF + MCON_M1_SIDE, clamp_mid + CONTACT_HALF + MCON_M1_END)
 
-    # Storage node column
+    # join the storage nodes
     access_inner = inner_of(access, gate1)
     down_inner, up_inner = inner_of(pull_down, gate2), inner_of(pull_up, gate2)
     shapes.half(LI, min(access_inner[0], down_inner[0]), access_y + access.width,
                 max(access_inner[1], down_inner[1]), down_y)
     shapes.half(LI, node[0], down_top, node[1], up_y)
 
-    # Inverter gates through the band
+    # run the inverter gates through the band
     # The band poly takes the longer gate length and starts where the end
     # caps stop, so that its steps face away from the cross-coupling straps.
     shapes.half(POLY, gate2 - long2 // 2, down_top + pull_down.end_cap,
                 gate2 + long2 // 2, up_y - pull_up.end_cap)
 
-    # Cross-coupling straps
+    # draw the cross-coupling straps
     # The left gate reaches right at y1 and the right gate reaches left at y2,
     # so that the two straps pass each other on separate rows.
     for gate, contact, y, node_edge in ((gate2, cross_x, cross_y1, width - node[0]),
@@ -352,7 +299,7 @@ def draw(sizes, folder):
     shapes.add(NPC, min(cross_x, cross_x2) - CONTACT_HALF - NPC_ENCLOSURE, cross_y1 - CONTACT_HALF - NPC_ENCLOSURE,
                max(cross_x, cross_x2) + CONTACT_HALF + NPC_ENCLOSURE, cross_y2 + CONTACT_HALF + NPC_ENCLOSURE)
 
-    # Substrate tap and VSS
+    # tie the substrate tap to VSS
     down_outer = outer(pull_down, gate2)
     shapes.half(LI, down_outer[0], down_top, down_outer[1], tap_y + PAD_END)
     shapes.half(LI, 0, tap_y - PAD_END, down_outer[1], tap_y + PAD_END)
@@ -362,7 +309,7 @@ def draw(sizes, folder):
     shapes.half(MET1, vss_pad[0], tap_y - VIA_PAD_HALF_HEIGHT, vss_pad[1], tap_y + VIA_PAD_HALF_HEIGHT)
     shapes.add(MET2, 0, tap_y - RAIL_HALF, width, tap_y + RAIL_HALF)
 
-    # Well tap and VDD
+    # tie the well tap to VDD
     up_outer = outer(pull_up, gate2)
     shapes.half(LI, up_outer[0], up_top, up_outer[1], height - MCON_SPACE_HALF)
     shapes.add(LI, up_outer[0], ntap_y - CONTACT_HALF, width - up_outer[0], height - MCON_SPACE_HALF)
@@ -371,7 +318,7 @@ def draw(sizes, folder):
     shapes.half(MET1, pad_x - VIA_PAD_HALF_WIDTH, supply_y - VIA_PAD_HALF_HEIGHT, pad_x + VIA_PAD_HALF_WIDTH, height)
     shapes.add(MET2, 0, supply_y - VIA_HALF - VIA_ENCLOSURE, width, height)
 
-    # Wells and implants
+    # draw the wells and implants
     # Cover them edge to edge so that they merge with the mirrored neighbours.
     shapes.add(NWELL, 0, up_y - well_below, width, height)
     shapes.add(NSDM, 0, 0, width, down_top + DIFF_SPACE - IMPLANT_ENCLOSURE)
@@ -379,7 +326,7 @@ def draw(sizes, folder):
     shapes.add(NSDM, 0, up_top + IMPLANT_ENCLOSURE + 10, width, height)
     shapes.insert(top, width)
 
-    # Port pins and labels
+    # label the port pins
     pins = [
         (MET1_PIN, "VSS", (0, 0, M1_WIDTH, height)),
         (MET1_PIN, "VSS", (width - M1_WIDTH, 0, width, height)),
@@ -395,7 +342,7 @@ def draw(sizes, folder):
         top.shapes(index).insert(db.Box(x0, y0, x1, y1))
         top.shapes(index).insert(db.Text(name, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
-    # Storage node labels
+    # label the storage nodes
     # Put them on li1 as text, not pins, so that benches can probe Q and QB.
     node_x, node_y = (node[0] + node[1]) // 2, (down_top + up_y) // 2
     label_layer = top.shapes(layout.layer(*LI_LABEL))
@@ -414,15 +361,18 @@ def main(argv=None):
     drawing.add_argument("sizes")
     drawing.add_argument("devices", help="folder of the generated device GDS files")
     drawing.add_argument("output")
+    drawing.add_argument("subcells", nargs="*", help="layouts of subcells (the cell has none)")
     arguments = parser.parse_args(argv)
     try:
         sizes = read_sizes(arguments.sizes)
         if arguments.command == "devices":
             write_device_list(sizes, arguments.output)
-            print(f"{CELL}: listed {len(sizes)} devices and 2 taps in {arguments.output}")
+            print(f"{CELL}: listed {len(sizes)} devices and {len(TAPS)} taps in {arguments.output}")
             return 0
+        if arguments.subcells:
+            raise LayoutError(f"{CELL} has no subcells, but {len(arguments.subcells)} were given")
         layout, width, height = draw(sizes, arguments.devices)
-    except SizesError as problem:
+    except (SizesError, LayoutError) as problem:
         print(f"{CELL}: {problem}", file=sys.stderr)
         return 1
     output = pathlib.Path(arguments.output)

@@ -4,22 +4,22 @@ import math
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
 
 from sopwise import kit
-from sopwise.ngspice import Corner, RunError, run_deck
+from sopwise.limits import LIMITS_FILE, LimitsError, binding_row, read_corners
+from sopwise.ngspice import RunError, run_deck
 from sopwise.schematic import cell_schematic, cell_symbol
+from sopwise.sizes import CELL_ROLES, SizesError, check_device
 
 # Keep the read bump to a quarter of Vtn. At half of Vtn the equations gave a
 # pull-down as narrow as the access device, and the low-side unity-gain margin
 # of eq. (2) went negative at sf on the schematic.
 READ_BUMP = 0.25
-REFERENCE_WIDTH = 0.42
-REFERENCE_LENGTH = 0.15
-SNM_LIMIT_MV = 150.0
+REFERENCE_WIDTH = kit.DRAWN_WIDTH[kit.NFET][0]
+REFERENCE_LENGTH = kit.DRAWN_LENGTH[kit.NFET][0]
 SNM_FIGURES = ("read_snm_mv", "read_snm_eq2_mv")
 
 OP_DECK = """* sopwise device operating points
@@ -47,18 +47,22 @@ class SizingError(RuntimeError):
     """The cell could not be sized or confirmed."""
 
 
-def read_corners(limits="signoff/sopwise.limits.toml"):
-    """Return the corners of the specification's limits file."""
-    try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-        corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-                   for c in data.get("corner", [])]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"cannot read the corners of {limits}: {error}") from error
-    if not corners:
-        raise SizingError(f"{limits} lists no corner")
-    return corners
+def read_limits(path=LIMITS_FILE):
+    """Return {figure: (row, least, greatest)} of the SNM rows the sizer confirms."""
+    return {figure: binding_row(f"snm.{figure}", path) for figure in SNM_FIGURES}
+
+
+def misses(results, limits):
+    """Return (corner, figure, value, bound) for every figure outside its row's bounds."""
+    found = []
+    for corner, values in results.items():
+        for figure, (_row, least, greatest) in limits.items():
+            value = values[figure]
+            if least is not None and value < least:
+                found.append((corner, figure, value, least))
+            elif greatest is not None and value > greatest:
+                found.append((corner, figure, value, greatest))
+    return found
 
 
 def operating_point(corner, folder):
@@ -69,7 +73,7 @@ def operating_point(corner, folder):
     aspect = REFERENCE_WIDTH / REFERENCE_LENGTH
     vthn, vthp = figures["vthn"], abs(figures["vthp"])
 
-    # square law in saturation: gm = k' (W/L) (VGS - VT)
+    # take k' from the square law, gm = k' (W/L) (VGS - VT)
     kn = figures["gmn"] / (corner.vdd - vthn) / aspect
     kp = figures["gmp"] / (corner.vdd - vthp) / aspect
     return {"vthn": vthn, "vthp": vthp, "kn": kn, "kp": kp}
@@ -102,16 +106,19 @@ def round_up(value, step=0.01):
 
 
 def equation_sizes(points):
-    """Return cell sizes from the worst corner of each condition."""
+    """Return cell sizes from the worst corner of each condition.
+
+    A size outside the drawable range raises SizingError.
+    """
     beta = max(beta_ratio(p["vdd"], p["vthn"]) for p in points.values())
     ratio = min(pull_up_ratio(p["vdd"], p["vthn"], p["vthp"], p["kn"], p["kp"]) for p in points.values())
-    access = (kit.MIN_WIDTH[kit.NFET], kit.MIN_LENGTH[kit.NFET])
-    pull_down_width = max(round_up(beta * access[0]), kit.MIN_WIDTH[kit.NFET])
+    access = (kit.DRAWN_WIDTH[kit.NFET][0], kit.DRAWN_LENGTH[kit.NFET][0])
+    pull_down_width = max(round_up(beta * access[0]), access[0])
     pull_down = (round(pull_down_width, 3), access[1])
-    pull_up_width = kit.MIN_WIDTH[kit.PFET]
-    pull_up_length = kit.MIN_LENGTH[kit.PFET]
+    pull_up_width = kit.DRAWN_WIDTH[kit.PFET][0]
+    pull_up_length = kit.DRAWN_LENGTH[kit.PFET][0]
 
-    # a pull-up at least width must still lose the write, so lengthen it
+    # lengthen a least-width pull-up that would win the write
     if pull_up_width / pull_up_length > ratio * access[0] / access[1]:
         pull_up_length = round(round_up(pull_up_width * access[1] / (ratio * access[0])), 3)
     sizes = {
@@ -120,6 +127,13 @@ def equation_sizes(points):
         "access": access,
         "clamp": access,
     }
+
+    # refuse what the layout cannot draw
+    for role, (width, length) in sizes.items():
+        try:
+            check_device(role, CELL_ROLES[role], {"w": width, "l": length})
+        except SizesError as error:
+            raise SizingError(f"the equations give {error}") from error
     return sizes, beta, ratio
 
 
@@ -129,12 +143,13 @@ def netlist_cell(sizes, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sopwise_cell.sch").write_text(cell_schematic(sizes, "candidate sizes"))
     (folder / "sopwise_cell.sym").write_text(cell_symbol("candidate sizes"))
-    rc = kit.kit_file(kit.XSCHEM_RC)
+    rcfile = kit.kit_file(kit.XSCHEM_RC)
     netlist = folder / "sopwise_cell.spice"
 
-    # xschem may exit without a netlist when HOME has no .xschem folder
+    # Make the .xschem folder in HOME first, because xschem may exit
+    # without a netlist where it is missing.
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(folder.resolve()), "-N", netlist.name, "sopwise_cell.sch"]
     subprocess.run(command, cwd=folder, check=False, capture_output=True)
@@ -162,8 +177,8 @@ def worst(results, figure):
     return results[corner][figure], corner
 
 
-def sizes_document(design, sizes, points, beta, ratio, results, command):
-    """Return the YAML text of a confirmed sizes file."""
+def sizes_document(design, sizes, points, beta, ratio, results, limits, command):
+    """Return the text of a confirmed sizes file."""
     data = {
         "design": design,
         "command": command,
@@ -176,9 +191,14 @@ def sizes_document(design, sizes, points, beta, ratio, results, command):
         },
         "confirmed": {},
     }
-    for figure in SNM_FIGURES:
+    for figure, (_row, least, greatest) in limits.items():
         value, corner = worst(results, figure)
-        data["confirmed"][figure] = {"worst": round(value, 1), "corner": corner, "limit_min": SNM_LIMIT_MV}
+        entry = {"worst": round(value, 1), "corner": corner}
+        if least is not None:
+            entry["limit_min"] = least
+        if greatest is not None:
+            entry["limit_max"] = greatest
+        data["confirmed"][figure] = entry
     header = "# Generated by sopwise.cellsize; do not edit by hand.\n"
     return header + yaml.safe_dump(data, sort_keys=False)
 
@@ -188,13 +208,15 @@ def main(argv=None):
     parser.add_argument("--design", default="column16")
     parser.add_argument("--out", default=None, help="sizes file to write (default sizes/<design>.yaml)")
     parser.add_argument("--work", default="build/size")
+    parser.add_argument("--limits", default=LIMITS_FILE, help="the specification's limits file")
     args = parser.parse_args(argv)
     out = Path(args.out or f"sizes/{args.design}.yaml")
     work = Path(args.work)
     if work.exists():
         shutil.rmtree(work)
     try:
-        corners = read_corners()
+        corners = read_corners(args.limits)
+        limits = read_limits(args.limits)
         points = {}
         for corner in corners:
             print(f"cellsize: operating points at {corner.name}", flush=True)
@@ -205,22 +227,22 @@ def main(argv=None):
         for role, (w, l) in sizes.items():
             print(f"cellsize: {role} W={w:g} L={l:g}", flush=True)
         results = confirm(sizes, corners, work)
-    except (RunError, SizingError, OSError, kit.KitError) as error:
+    except (RunError, SizingError, LimitsError, OSError, kit.KitError) as error:
         print(f"cellsize: {error}; nothing written", file=sys.stderr)
         return 1
-    failing = [(corner, figure, values[figure]) for corner, values in results.items()
-               for figure in SNM_FIGURES if values[figure] < SNM_LIMIT_MV]
+    failing = misses(results, limits)
     for corner, values in results.items():
         print(f"cellsize: {corner} read_snm_mv={values['read_snm_mv']:.1f} "
               f"read_snm_eq2_mv={values['read_snm_eq2_mv']:.1f}", flush=True)
     if failing:
-        for corner, figure, value in failing:
-            print(f"cellsize: {figure} at {corner} is {value:.1f} mV, "
-                  f"{SNM_LIMIT_MV - value:.1f} mV short; nothing written", file=sys.stderr)
+        for corner, figure, value, bound in failing:
+            side = "short of" if value < bound else "over"
+            print(f"cellsize: {figure} at {corner} is {value:.1f} mV, {abs(bound - value):.1f} mV "
+                  f"{side} the specification's {bound:g} mV; nothing written", file=sys.stderr)
         return 1
     command = "python3 -m sopwise.cellsize --design " + args.design
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizes_document(args.design, sizes, points, beta, ratio, results, command))
+    out.write_text(sizes_document(args.design, sizes, points, beta, ratio, results, limits, command))
     print(f"cellsize: wrote {out}", flush=True)
     return 0
 

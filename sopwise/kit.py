@@ -1,25 +1,105 @@
-# Kit names and rules
+# Kit names, layers and rules
 import os
+import sys
 from pathlib import Path
 
+# Devices
 KIT = "sky130A"
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
 MODEL_PREFIX = "sky130_fd_pr__"
 RESISTOR = "res_xhigh_po"
 
-# drawn limits of the 1.8 V devices, in um
-MIN_WIDTH = {NFET: 0.42, PFET: 0.42}
-MIN_LENGTH = {NFET: 0.15, PFET: 0.15}
+# Drawable single-finger sizes in um, shared by the sizer and the layout
+# The upper ends are those of the cell's layout script, which draws every
+# device as one finger of the kit's generator.
+DRAWN_WIDTH = {NFET: (0.42, 2.5), PFET: (0.42, 2.5)}
+DRAWN_LENGTH = {NFET: (0.15, 0.5), PFET: (0.15, 0.5)}
 GRID = 0.005
 
+# Kit files, relative to the kit folder
 CORNERS_FILE = "libs.tech/combined/sky130.lib.spice"
 XSCHEM_RC = "libs.tech/xschem/xschemrc"
 XSCHEM_SYMBOLS = {NFET: "sky130_fd_pr/nfet_01v8.sym", PFET: "sky130_fd_pr/pfet_01v8.sym"}
+MAGIC_RC = "libs.tech/magic/{kit}.magicrc"
+
+# Magic generators and tap layers
+MAGIC_GENERATOR = "sky130::" + MODEL_PREFIX + "{device}"
+MAGIC_TAPS = {"ptap": ("psc", "psd"), "ntap": ("nsc", "nsd")}
+
+# GDS layers (layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+LI_PIN = (67, 16)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_PIN = (68, 16)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_PIN = (69, 16)
+DBU_UM = 0.001
+
+# Routing layers of the LEF: name, drawing, pin
+LEF_METALS = [
+    ("li1", LI, LI_PIN),
+    ("met1", MET1, MET1_PIN),
+    ("met2", MET2, MET2_PIN),
+]
+
+# Logic rules and the drawn sizes that follow from them, in nm
+DIFF_SPACE = 270
+POLY_SPACE = 210
+CONTACT = 170
+CONTACT_HALF = 85
+POLY_CONTACT_TO_DIFF = 190
+POLY_CONTACT_TO_PDIFF = 235
+NPC_ENCLOSURE = 100
+NPC_TO_GATE = 90
+PAD_END = 165  # contact half width plus the 0.08 um end enclosure of poly and li
+PAD_SIDE = 135  # contact half width plus the 0.05 um side enclosure of poly
+LI_SPACE = 170
+LI_PAST_DIFF = 20
+M1_WIDTH = 140
+M1_SPACE = 140
+MCON_M1_SIDE = 30
+MCON_M1_END = 60
+VIA_HALF = 75
+VIA_ENCLOSURE = 55
+RAIL_HALF = 130
+STRAP_HALF = 75
+POLY_TO_TAP = 75
+VIA_PAD_HALF_WIDTH = 130
+VIA_PAD_HALF_HEIGHT = 160
+MCON_SPACE_HALF = 95
+TAP_TO_NWELL = 130
+TAP_HALF_LENGTH = 215
+NWELL_ENCLOSURE = 180
+NDIFF_TO_NWELL = 340
+IMPLANT_ENCLOSURE = 125
+
+# Single-contact tap of the Magic step, in um
+# The diffusion extends 0.13 um past the contact along the long side only:
+# 0.12 um is the least enclosure, and 0.13 um meets the least tap area.
+TAP_CONTACT_HALF = 0.085
+TAP_LI_END = 0.08
+TAP_DIFF_PAST_LI = 0.05
 
 
 class KitError(RuntimeError):
-    """The kit is missing or does not hold what the tool needs."""
+    """The kit is missing or lacks a file the tool needs."""
+
+
+def kit_name():
+    """Return the kit named by PDK, or the default."""
+    return os.environ.get("PDK") or KIT
 
 
 def kit_root():
@@ -27,7 +107,7 @@ def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
-    root = Path(pdk_root) / os.environ.get("PDK", KIT)
+    root = Path(pdk_root) / kit_name()
     if not root.is_dir():
         raise KitError(f"no kit folder {root}")
     return root
@@ -35,7 +115,7 @@ def kit_root():
 
 def kit_file(relative):
     """Return a file of the kit, or raise when it is missing."""
-    path = kit_root() / relative
+    path = kit_root() / relative.format(kit=kit_name())
     if not path.is_file():
         raise KitError(f"the kit has no file {path}")
     return path
@@ -44,3 +124,30 @@ def kit_file(relative):
 def model_name(device):
     """Return the full SPICE name of a kit device."""
     return MODEL_PREFIX + device
+
+
+def generator(device):
+    """Return the Magic generator of a kit device."""
+    return MAGIC_GENERATOR.format(device=device)
+
+
+# Files the build asks for by name
+FILES = {"corners": CORNERS_FILE, "xschemrc": XSCHEM_RC, "magicrc": MAGIC_RC}
+
+
+def main(argv=None):
+    """Print the path of one kit file, for the Makefiles."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in FILES:
+        print(f"usage: python3 -m sopwise.kit {{{','.join(FILES)}}}", file=sys.stderr)
+        return 2
+    try:
+        print(kit_file(FILES[argv[0]]))
+    except KitError as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

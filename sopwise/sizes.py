@@ -11,15 +11,14 @@ CELL_ROLES = {
     "access": kit.NFET,
     "clamp": kit.NFET,
 }
-LARGEST_WIDTH = 20.0
-LARGEST_LENGTH = 5.0
 
 
 class SizesError(ValueError):
     """The sizes file is missing, garbled or out of range."""
 
 
-def _on_grid(value):
+def on_grid(value):
+    """Return whether a size in um lies on the drawing grid."""
     steps = value / kit.GRID
     return abs(steps - round(steps)) < 1e-6
 
@@ -32,12 +31,12 @@ def check_device(role, device, size):
     for name, value in (("w", width), ("l", length)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizesError(f"cell.{role}.{name} must be a number in um")
-        if not _on_grid(value):
+        if not on_grid(value):
             raise SizesError(f"cell.{role}.{name} = {value} is off the {kit.GRID} um grid")
-    if not kit.MIN_WIDTH[device] <= width <= LARGEST_WIDTH:
-        raise SizesError(f"cell.{role}.w = {width} um is outside {kit.MIN_WIDTH[device]} to {LARGEST_WIDTH} um")
-    if not kit.MIN_LENGTH[device] <= length <= LARGEST_LENGTH:
-        raise SizesError(f"cell.{role}.l = {length} um is outside {kit.MIN_LENGTH[device]} to {LARGEST_LENGTH} um")
+    for name, value, (least, greatest) in (("w", width, kit.DRAWN_WIDTH[device]),
+                                           ("l", length, kit.DRAWN_LENGTH[device])):
+        if not least <= value <= greatest:
+            raise SizesError(f"cell.{role}.{name} = {value} um is outside the drawable {least} to {greatest} um")
     return float(width), float(length)
 
 

@@ -1,7 +1,7 @@
 # Cell sizing equations against hand calculations
 import pytest
 
-from sopwise.cellsize import beta_ratio, equation_sizes, pull_up_ratio
+from sopwise.cellsize import SizingError, beta_ratio, equation_sizes, misses, pull_up_ratio
 
 
 def test_beta_ratio_hand_value():
@@ -27,15 +27,27 @@ def test_worst_corner_is_taken_in_either_order(order):
     print(f"corners in the order {order}")
     points = {
         # a low threshold needs the larger beta ratio and allows the smaller pull-up ratio
-        "weak": corner_point(1.8, 0.4, 0.6, 100e-6, 80e-6),
+        "weak": corner_point(1.8, 0.5, 0.6, 100e-6, 80e-6),
         "strong": corner_point(1.8, 0.7, 0.6, 300e-6, 40e-6),
     }
     ordered = {name: points[name] for name in order}
     sizes, beta, ratio = equation_sizes(ordered)
-    assert beta == pytest.approx(beta_ratio(1.8, 0.4))
-    assert ratio == pytest.approx(pull_up_ratio(1.8, 0.4, 0.6, 100e-6, 80e-6))
-    # 1.69 / 0.27 = 6.259, times the 0.42 um access width is 2.629 um, rounded up
-    assert sizes["pull_down"][0] == pytest.approx(2.63)
+    assert beta == pytest.approx(beta_ratio(1.8, 0.5))
+    assert ratio == pytest.approx(pull_up_ratio(1.8, 0.5, 0.6, 100e-6, 80e-6))
+    # 4.4626 times the 0.42 um access width is 1.874 um, rounded up
+    assert sizes["pull_down"][0] == pytest.approx(1.88)
+
+
+@pytest.mark.parametrize("vthn, width", [(0.415, 2.5), (0.414, None), (0.4, None)])
+def test_sizer_keeps_to_the_drawable_width(vthn, width):
+    print(f"Vtn {vthn} V: a pull-down the layout cannot draw is refused")
+    # 0.42 um times the beta ratio: 2.4925 um at 0.415 V, 2.5012 um at 0.414 V, 2.629 um at 0.4 V
+    points = {"tt": corner_point(1.8, vthn, 0.6, 100e-6, 80e-6)}
+    if width is None:
+        with pytest.raises(SizingError, match="outside the drawable 0.42 to 2.5 um"):
+            equation_sizes(points)
+    else:
+        assert equation_sizes(points)[0]["pull_down"][0] == pytest.approx(width)
 
 
 def test_weak_write_lengthens_the_pull_up():
@@ -50,28 +62,11 @@ def test_weak_write_lengthens_the_pull_up():
 
 def test_pull_down_never_below_least_width():
     print("a beta ratio below one keeps the pull-down at the least width")
-    # a made-up threshold of 1.2 V: 0.09 / 0.27 = 0.333
-    sizes, beta, _ratio = equation_sizes({"tt": corner_point(1.8, 1.2, 0.68, 72e-6, 34e-6)})
+    # a made-up threshold of 1.1 V: 0.180625 / 0.309375 = 0.584
+    sizes, beta, _ratio = equation_sizes({"tt": corner_point(1.8, 1.1, 0.68, 72e-6, 34e-6)})
+    assert beta == pytest.approx(0.583838, rel=1e-5)
     assert beta < 1
     assert sizes["pull_down"][0] == pytest.approx(0.42)
-
-
-def test_corners_come_from_the_limits_file(tmp_path):
-    print("the corners are read from a limits file, and a file with none fails")
-    from sopwise.cellsize import SizingError, read_corners
-    corners = read_corners("signoff/sopwise.limits.toml")
-    assert [corner.name for corner in corners] == ["tt", "ss", "ff", "sf", "fs"]
-    assert corners[1].vdd == pytest.approx(1.62) and corners[1].temp == pytest.approx(125)
-    empty = tmp_path / "empty.limits.toml"
-    empty.write_text('kind = "analog"\n')
-    with pytest.raises(SizingError, match="no corner"):
-        read_corners(empty)
-    garbled = tmp_path / "garbled.limits.toml"
-    garbled.write_text("[[corner]\nname = tt\n")
-    with pytest.raises(SizingError, match="cannot read"):
-        read_corners(garbled)
-    with pytest.raises(SizingError, match="cannot read"):
-        read_corners(tmp_path / "absent.limits.toml")
 
 
 def fake_sizing(monkeypatch, figures):
@@ -80,10 +75,25 @@ def fake_sizing(monkeypatch, figures):
     from sopwise.ngspice import Corner
     corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
     point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
-    monkeypatch.setattr(cellsize, "read_corners", lambda: corners)
+    monkeypatch.setattr(cellsize, "read_corners", lambda path: corners)
     monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
     monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: figures)
     return cellsize
+
+
+def limits_file(path, least):
+    """Write a limits file whose two SNM rows have the same least value."""
+    rows = [f'[[spec]]\nname = "{name}"\nfigure = "snm.{figure}"\nmin = {least}\n'
+            for name, figure in (("read_snm", "read_snm_mv"), ("read_snm_eq2", "read_snm_eq2_mv"))]
+    path.write_text("\n".join(rows))
+    return path
+
+
+def run_sizing(cellsize, tmp_path, least=150):
+    out = tmp_path / "sizes.yaml"
+    limits = limits_file(tmp_path / "limits.toml", least)
+    status = cellsize.main(["--out", str(out), "--work", str(tmp_path / "work"), "--limits", str(limits)])
+    return status, out
 
 
 def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
@@ -92,8 +102,8 @@ def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
         "tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0},
         "sf": {"read_snm_mv": 149.9, "read_snm_eq2_mv": 500.0},
     })
-    out = tmp_path / "sizes.yaml"
-    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work")]) == 1
+    status, out = run_sizing(cellsize, tmp_path)
+    assert status == 1
     assert not out.exists()
     assert "read_snm_mv at sf is 149.9 mV, 0.1 mV short" in capsys.readouterr().err
 
@@ -105,8 +115,39 @@ def test_met_rows_write_the_worst_corner(tmp_path, monkeypatch):
         "tt": {"read_snm_mv": 150.1, "read_snm_eq2_mv": 400.0},
         "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 150.2},
     })
-    out = tmp_path / "sizes.yaml"
-    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    status, out = run_sizing(cellsize, tmp_path)
+    assert status == 0
     data = yaml.safe_load(out.read_text())
     assert data["confirmed"]["read_snm_mv"] == {"worst": 150.1, "corner": "tt", "limit_min": 150.0}
     assert data["confirmed"]["read_snm_eq2_mv"] == {"worst": 150.2, "corner": "sf", "limit_min": 150.0}
+
+
+@pytest.mark.parametrize("value, status", [(199.9, 1), (200.1, 0)])
+def test_limit_comes_from_the_limits_file(tmp_path, monkeypatch, value, status):
+    print(f"with the limits file at 200 mV, {value} mV gives exit {status}")
+    cellsize = fake_sizing(monkeypatch, {
+        "tt": {"read_snm_mv": value, "read_snm_eq2_mv": 400.0},
+        "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0},
+    })
+    assert run_sizing(cellsize, tmp_path, least=200)[0] == status
+
+
+def test_missing_limits_row_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a limits file without the SNM rows leaves the sizes file unwritten")
+    cellsize = fake_sizing(monkeypatch, {"tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0}})
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "analog"\n')
+    out = tmp_path / "sizes.yaml"
+    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work"), "--limits", str(limits)]) == 1
+    assert not out.exists()
+    assert "0 binding rows on snm.read_snm_mv" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_misses_checks_both_bounds(order):
+    print(f"a least and a greatest bound are both held, corners in the order {order}")
+    limits = {"read_snm_mv": ("read_snm", 150.0, None), "read_snm_eq2_mv": ("read_snm_eq2", None, 600.0)}
+    values = {"tt": {"read_snm_mv": 149.0, "read_snm_eq2_mv": 500.0},
+              "sf": {"read_snm_mv": 151.0, "read_snm_eq2_mv": 600.5}}
+    found = misses({name: values[name] for name in order}, limits)
+    assert sorted(found) == [("sf", "read_snm_eq2_mv", 600.5, 600.0), ("tt", "read_snm_mv", 149.0, 150.0)]

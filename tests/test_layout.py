@@ -1,4 +1,4 @@
-# Tests of the sopwise_cell layout scripts
+# Layout script tests
 
 import os
 import pathlib
@@ -8,13 +8,14 @@ import sys
 import klayout.db as db
 import pytest
 
+from sopwise import kit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
-import check_drc  # noqa: E402
+import lef  # noqa: E402
 import sopwise_cell  # noqa: E402
-import sopwise_cell_lef  # noqa: E402
-import sopwise_cell_tile  # noqa: E402
+import sopwise_cell_tile3x3 as tile3x3  # noqa: E402
 
 BASE_SIZES = {
     "pull_down": (0.93, 0.15),
@@ -37,11 +38,10 @@ def build_cell(folder, sizes):
     devices = folder / "devices"
     print(f"building sopwise_cell in {folder}")
     assert sopwise_cell.main(["devices", str(sizes_file), str(devices / "devices.txt")]) == 0
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A"
     environment = dict(os.environ, LAYOUT_DEVICE_LIST=str(devices / "devices.txt"),
                        LAYOUT_DEVICE_DIR=str(devices))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech/magic/sky130A.magicrc"),
-                    str(ROOT / "layout/sopwise_cell_devices.tcl")],
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.kit_file(kit.MAGIC_RC)),
+                    str(ROOT / "layout/devices.tcl")],
                    stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, env=environment, check=True)
     gds = folder / "sopwise_cell.gds"
     assert sopwise_cell.main(["draw", str(sizes_file), str(devices), str(gds)]) == 0
@@ -58,8 +58,8 @@ def gate_widths(gds, role):
         if instance.cell.name != sopwise_cell.device_name(role):
             continue
         clip = db.Region(instance.bbox())
-        diff = db.Region(top.begin_shapes_rec(layout.layer(*sopwise_cell.DIFF))) & clip
-        poly = db.Region(top.begin_shapes_rec(layout.layer(*sopwise_cell.POLY))) & clip
+        diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.DIFF))) & clip
+        poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.POLY))) & clip
         gates = list((diff & poly).merged().each())
         assert len(gates) == 1
         widths.append(gates[0].bbox().height())
@@ -143,11 +143,11 @@ def test_storage_node_labels_sit_on_the_bitline_side(base_cell):
     layout = db.Layout()
     layout.read(str(base_cell))
     top = layout.cell(sopwise_cell.CELL)
-    li = db.Region(top.begin_shapes_rec(layout.layer(*sopwise_cell.LI))).merged()
+    li = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI))).merged()
     labels = {shape.text.string: shape.text for shape in
-              top.shapes(layout.layer(*sopwise_cell.LI_LABEL)).each(db.Shapes.STexts)}
+              top.shapes(layout.layer(*kit.LI_LABEL)).each(db.Shapes.STexts)}
     bitline = {shape.text.string: shape.text.x for shape in
-               top.shapes(layout.layer(*sopwise_cell.MET1_PIN)).each(db.Shapes.STexts)}
+               top.shapes(layout.layer(*kit.MET1_PIN)).each(db.Shapes.STexts)}
     access = sorted((inst for inst in top.each_inst() if inst.cell.name.endswith("_access")),
                     key=lambda inst: inst.bbox().left)
 
@@ -162,13 +162,65 @@ def test_storage_node_labels_sit_on_the_bitline_side(base_cell):
 
 # LEF
 
+CELL_NETLIST = """** sch_path: sopwise_cell.sch
+.subckt sopwise_cell BL BLB WL VCL VDD VSS
+*.PININFO BL:B BLB:B WL:I VCL:B VDD:B VSS:B
+XM1 Q QB VSS VSS nfet L=0.15 W=0.93
+.ends
+"""
+CELL_PORTS = ["BL", "BLB", "WL", "VCL", "VDD", "VSS"]
+
+
+def cell_netlist(path, text=CELL_NETLIST):
+    path.write_text(text)
+    return path
+
+
+def test_lef_ports_come_from_the_subckt_line(tmp_path):
+    print("the LEF ports are the netlist's, in order, with direction and use")
+    ports = lef.read_ports(cell_netlist(tmp_path / "cell.spice"), "sopwise_cell")
+    assert [name for name, _, _ in ports] == CELL_PORTS
+    assert ports[2] == ("WL", "INPUT", "SIGNAL")
+    assert ports[3] == ("VCL", "INOUT", "POWER")
+    assert ports[5] == ("VSS", "INOUT", "GROUND")
+
+
+def test_lef_ports_join_continued_subckt_lines(tmp_path):
+    print("a .subckt line continued with + still gives every port")
+    text = CELL_NETLIST.replace("WL VCL VDD VSS\n", "WL\n+ VCL VDD VSS\n")
+    ports = lef.read_ports(cell_netlist(tmp_path / "cell.spice", text), "sopwise_cell")
+    assert [name for name, _, _ in ports] == CELL_PORTS
+
+
+@pytest.mark.parametrize("text, complaint", [
+    (CELL_NETLIST.replace("sopwise_cell BL", "other_cell BL"), "0 .subckt lines"),
+    (CELL_NETLIST + CELL_NETLIST, "2 .subckt lines"),
+    (CELL_NETLIST.replace("*.PININFO BL:B BLB:B WL:I VCL:B VDD:B VSS:B\n", ""), "no ports with a PININFO"),
+    (CELL_NETLIST.replace(" VSS:B", ""), "does not list"),
+    (CELL_NETLIST.replace("WL:I", "WL:X"), "no LEF direction"),
+    ("", "0 .subckt lines"),
+])
+def test_lef_refuses_bad_netlists(tmp_path, text, complaint):
+    print(f"a bad netlist must fail with '{complaint}'")
+    with pytest.raises(lef.LefError, match=complaint):
+        lef.read_ports(cell_netlist(tmp_path / "cell.spice", text), "sopwise_cell")
+
+
+def test_lef_refuses_a_missing_netlist(tmp_path):
+    print("a missing netlist must fail")
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.read_ports(tmp_path / "none.spice", "sopwise_cell")
+
+
 def test_lef_lists_ports_in_order_and_covers_the_size(base_cell, tmp_path):
+    print("the LEF of the drawn cell has its ports in order and its size")
     output = tmp_path / "cell.lef"
-    assert sopwise_cell_lef.main([str(base_cell), "sopwise_cell", str(output)]) == 0
+    netlist = cell_netlist(tmp_path / "cell.spice")
+    assert lef.main([str(base_cell), str(netlist), "sopwise_cell", str(output)]) == 0
     text = output.read_text()
     assert text.startswith("# Generated by ")
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
-    assert pins == ["BL", "BLB", "WL", "VCL", "VDD", "VSS"]
+    assert pins == CELL_PORTS
     box = db.Layout()
     box.read(str(base_cell))
     bbox = box.cell("sopwise_cell").dbbox()
@@ -177,9 +229,9 @@ def test_lef_lists_ports_in_order_and_covers_the_size(base_cell, tmp_path):
 
 def labelled_gds(path, labels):
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = kit.DBU_UM
     cell = layout.create_cell("sopwise_cell")
-    metal, pin = layout.layer(68, 20), layout.layer(68, 16)
+    metal, pin = layout.layer(*kit.MET1), layout.layer(*kit.MET1_PIN)
     for index, (name, on_metal) in enumerate(labels):
         box = db.Box(index * 500, 0, index * 500 + 140, 2000)
         cell.shapes(metal).insert(box if on_metal else box.moved(0, 3000))
@@ -189,102 +241,126 @@ def labelled_gds(path, labels):
     return path
 
 
+PORTS = [(name, "INOUT", "SIGNAL") for name in CELL_PORTS]
+
+
 @pytest.mark.parametrize("labels, complaint", [
     ([("BL", True), ("FOO", True)], "not a port"),
     ([("BL", True)], "no label for BLB"),
-    ([(name, name != "VCL") for name in ("BL", "BLB", "WL", "VCL", "VDD", "VSS")], "on no met1"),
+    ([(name, name != "VCL") for name in CELL_PORTS], "on no met1"),
 ])
 def test_lef_refuses_bad_labels(tmp_path, labels, complaint):
-    with pytest.raises(sopwise_cell_lef.LefError, match=complaint):
-        sopwise_cell_lef.abstract(labelled_gds(tmp_path / "cell.gds", labels), "sopwise_cell")
+    print(f"bad labels must fail with '{complaint}'")
+    with pytest.raises(lef.LefError, match=complaint):
+        lef.abstract(labelled_gds(tmp_path / "cell.gds", labels), "sopwise_cell", PORTS)
 
 
 def test_lef_refuses_a_missing_layout(tmp_path):
-    assert sopwise_cell_lef.main([str(tmp_path / "none.gds"), "sopwise_cell", str(tmp_path / "x.lef")]) == 1
+    print("a missing layout must fail")
+    netlist = cell_netlist(tmp_path / "cell.spice")
+    assert lef.main([str(tmp_path / "none.gds"), str(netlist), "sopwise_cell", str(tmp_path / "x.lef")]) == 1
 
 
 # Tile
 
-def test_tile_mirrors_across_every_shared_edge(base_cell):
-    layout, top = sopwise_cell_tile.tile(base_cell, 2, 2)
-    cell = layout.cell("sopwise_cell").bbox()
-    assert top.bbox() == db.Box(0, 0, 2 * cell.width(), 2 * cell.height())
+@pytest.fixture(scope="module")
+def base_tile(base_cell):
+    return tile3x3.tile(base_cell)
 
-    # Mirror images across shared edges
-    for layer in (sopwise_cell.DIFF, sopwise_cell.POLY, sopwise_cell.LI, sopwise_cell.MET1):
+
+def test_tile_mirrors_across_every_shared_edge(base_cell, base_tile):
+    print("every cell of the tile is the mirror image of its neighbours, word-line edges included")
+    layout, top = base_tile
+    cell = layout.cell("sopwise_cell").bbox()
+    width, height = cell.width(), cell.height()
+    assert top.bbox() == db.Box(0, 0, 3 * width, 3 * height)
+    for layer in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2):
         shapes = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
-        one = shapes & db.Region(cell)
-        for mirror in (db.Trans(db.Trans.M90, 2 * cell.width(), 0), db.Trans(db.Trans.M0, 0, 2 * cell.height())):
-            image = shapes & db.Region(cell.transformed(mirror))
-            assert (one.transformed(mirror) ^ image).is_empty()
-        assert (one.transformed(db.Trans(db.Trans.R180, 2 * cell.width(), 2 * cell.height()))
-                ^ (shapes & db.Region(cell.moved(cell.width(), cell.height())))).is_empty()
+        for row in range(3):
+            for column in range(3):
+                here = db.Region(cell.moved(column * width, row * height))
+                mine = shapes & here
+
+                # mirror across the right edge and the top edge
+                if column < 2:
+                    mirror = db.Trans(db.Trans.M90, 2 * (column + 1) * width, 0)
+                    image = shapes & db.Region(cell.moved((column + 1) * width, row * height))
+                    assert (mine.transformed(mirror) ^ image).is_empty(), (layer, row, column, "right")
+                if row < 2:
+                    mirror = db.Trans(db.Trans.M0, 0, 2 * (row + 1) * height)
+                    image = shapes & db.Region(cell.moved(column * width, (row + 1) * height))
+                    assert (mine.transformed(mirror) ^ image).is_empty(), (layer, row, column, "top")
+
+
+def test_tile_joins_word_line_edges(base_tile):
+    print("rows 1 and 2 meet at their word-line edges, rows 0 and 1 at their supply edges")
+    layout, top = base_tile
+    texts = {}
+    for shape in top.shapes(layout.layer(*kit.MET2_PIN)).each(db.Shapes.STexts):
+        texts.setdefault(shape.text.string, []).append(shape.text.y)
+    height = layout.cell("sopwise_cell").bbox().height()
+    word_lines = [texts[f"WL{row}"][0] for row in range(3)]
+    assert word_lines[0] < height / 2
+    assert 2 * height - word_lines[1] < height / 2 and word_lines[2] - 2 * height < height / 2
+
+    # count the VDD rails under the labels
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.MET2))).merged()
+    rails = set()
+    for shape in top.shapes(layout.layer(*kit.MET2_PIN)).each(db.Shapes.STexts):
+        if shape.text.string == "VDD":
+            spot = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
+            rails.add(str(metal.interacting(spot)))
+    assert len(rails) == 2
+
+
+def test_tile_labels_are_the_schematic_ports(base_tile):
+    print("the tile's labels name exactly the ports of its schematic")
+    from sopwise.schematic import tile_ports
+    layout, top = base_tile
+    names = set()
+    for layer in (kit.MET1_PIN, kit.MET2_PIN):
+        names |= {shape.text.string for shape in top.shapes(layout.layer(*layer)).each(db.Shapes.STexts)}
+    assert names == {name for name, _ in tile_ports()}
+
+
+def test_tile_labels_lie_on_their_own_metal(base_tile):
+    print("each bitline label of the tile lies on its own metal piece")
+    layout, top = base_tile
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.MET1))).merged()
+    pieces = {}
+    for shape in top.shapes(layout.layer(*kit.MET1_PIN)).each(db.Shapes.STexts):
+        text = shape.text
+        piece = metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+        assert piece.count() == 1, text.string
+        pieces.setdefault(text.string, set()).add(str(piece))
+    for column in range(3):
+        for name in (f"BL{column}", f"BLB{column}", f"VCL{column}"):
+            assert len(pieces[name]) == 1, name
+    assert len({next(iter(pieces[name])) for name in pieces if name != "VSS"}) == 9
 
 
 def test_tile_refuses_a_cell_off_the_origin(tmp_path):
+    print("a cell that does not start at the origin must fail")
     layout = db.Layout()
     cell = layout.create_cell("sopwise_cell")
-    cell.shapes(layout.layer(68, 20)).insert(db.Box(-10, 0, 500, 500))
+    cell.shapes(layout.layer(*kit.MET1)).insert(db.Box(-10, 0, 500, 500))
     layout.write(str(tmp_path / "cell.gds"))
-    with pytest.raises(ValueError, match="origin"):
-        sopwise_cell_tile.tile(tmp_path / "cell.gds", 2, 2)
+    with pytest.raises(tile3x3.LayoutError, match="origin"):
+        tile3x3.tile(tmp_path / "cell.gds")
 
 
-# DRC check
+def test_tile_refuses_a_missing_cell_layout(tmp_path):
+    print("a missing cell layout must fail and write nothing")
+    output = tmp_path / "tile.gds"
+    assert tile3x3.main(["draw", "sizes.yaml", str(tmp_path), str(output), str(tmp_path / "none.gds")]) == 1
+    assert not output.exists()
 
-def spaced_gds(path, space):
+
+def test_tile_refuses_a_cell_without_pins(tmp_path):
+    print("a cell with no labelled pins must fail")
     layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("pair")
-    metal = layout.layer(68, 20)
-    cell.shapes(metal).insert(db.Box(0, 0, 300, 300))
-    cell.shapes(metal).insert(db.Box(300 + space, 0, 600 + space, 300))
-    layout.write(str(path))
-    return path
-
-
-@pytest.mark.parametrize("space, expected", [(140, 0), (135, 1)])
-def test_drc_check_at_the_met1_space_limit(tmp_path, space, expected):
-    gds = spaced_gds(tmp_path / "pair.gds", space)
-    assert check_drc.main([str(gds), "pair", str(tmp_path / "drc")]) == expected
-
-
-def test_drc_check_fails_on_a_missing_layout(tmp_path):
-    assert check_drc.main([str(tmp_path / "none.gds"), "pair", str(tmp_path / "drc")]) == 2
-
-
-def test_drc_check_fails_when_a_tool_is_missing(tmp_path, monkeypatch):
-    gds = spaced_gds(tmp_path / "pair.gds", 140)
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert check_drc.main([str(gds), "pair", str(tmp_path / "drc")]) == 2
-
-
-def test_drc_report_counts_by_rule(tmp_path):
-    report = tmp_path / "report.lyrdb"
-    item = "<item><category>'m1.2'</category><values><value>box: (0,0;1,1)</value></values></item>"
-    report.write_text(f"<report-database><items>{item}{item}</items></report-database>")
-    assert check_drc.read_report(report) == [("m1.2", 2)]
-
-
-@pytest.mark.parametrize("text", ["<report-database><items><item>", "<other/>", ""])
-def test_garbled_drc_report_fails(tmp_path, text):
-    report = tmp_path / "report.lyrdb"
-    report.write_text(text)
-    with pytest.raises(check_drc.CheckError):
-        check_drc.read_report(report)
-
-
-@pytest.mark.parametrize("text", [
-    "STYLE drc(full)\nMARKS 0\n",
-    "STYLE drc(fast)\nMARKS 0\nCHECK FINISHED\n",
-    "STYLE drc(full)\nCHECK FINISHED\n",
-    "STYLE drc(full)\nMARK 0 0 1 1 why\nMARKS 2\nCHECK FINISHED\n",
-])
-def test_incomplete_magic_output_fails(tmp_path, text):
-    with pytest.raises(check_drc.CheckError):
-        check_drc.read_marks(text, tmp_path / "magic.log")
-
-
-def test_magic_marks_count_by_reason(tmp_path):
-    text = "STYLE drc(full)\nMARK 0 0 1 1 a (x.1)\nMARK 1 1 2 2 a (x.1)\nMARK 0 0 1 1 b\nMARKS 3\nCHECK FINISHED\n"
-    assert check_drc.read_marks(text, tmp_path / "magic.log") == [("a (x.1)", 2), ("b", 1)]
+    cell = layout.create_cell("sopwise_cell")
+    cell.shapes(layout.layer(*kit.MET1)).insert(db.Box(0, 0, 500, 500))
+    layout.write(str(tmp_path / "cell.gds"))
+    with pytest.raises(tile3x3.LayoutError, match="no labelled pins"):
+        tile3x3.tile(tmp_path / "cell.gds")

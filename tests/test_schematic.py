@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sopwise.schematic import cell_schematic, cell_symbol
+from sopwise.schematic import BLOCKS, cell_schematic, cell_symbol, tile_net, tile_ports, tile_schematic
 from sopwise.sizes import SizesError, read_cell_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,12 +62,46 @@ def test_sizes_reach_the_schematic():
     assert wider.count("W=1\n") == 2
 
 
-def test_committed_schematic_matches_sizes(tmp_path):
-    print("the committed schematic and symbol are those typed out from the committed sizes")
+def test_committed_schematics_match_sizes(tmp_path):
+    print("every committed schematic and symbol is the one typed out from the committed sizes")
     subprocess.run([sys.executable, "-m", "sopwise.schematic", "--sizes", "sizes/column16.yaml",
                     "--out", str(tmp_path)], cwd=ROOT, check=True)
-    for name in ("sopwise_cell.sch", "sopwise_cell.sym"):
-        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
+    for block in BLOCKS:
+        for name in (f"{block}.sch", f"{block}.sym"):
+            assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
+
+
+def test_tile_repeats_the_cell_nine_times():
+    print("the tile has nine cell instances, no m=, each on its row's word line and its column's bitlines")
+    text = tile_schematic(None, "test")
+    instances = [line for line in text.splitlines() if line.startswith("C {sopwise_cell.sym}")]
+    assert len(instances) == 9
+    assert "m=" not in text.replace("sym}", "")
+    labels = [line.split("lab=")[1].rstrip("}") for line in text.splitlines() if "lab_pin.sym" in line]
+    assert labels[:6] == ["BL0", "BLB0", "WL0", "VCL0", "VDD", "VSS"]
+    assert labels[-6:] == ["BL2", "BLB2", "WL2", "VCL2", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("row, column, port, net", [
+    (2, 1, "BL", "BL1"), (1, 2, "BLB", "BLB2"), (2, 0, "WL", "WL2"), (0, 2, "WL", "WL0"),
+    (1, 1, "VCL", "VCL1"), (2, 2, "VDD", "VDD"),
+])
+def test_tile_nets(row, column, port, net):
+    print(f"row {row}, column {column}: {port} is {net}")
+    assert tile_net(row, column, port) == net
+
+
+def test_tile_net_refuses_an_unknown_port():
+    print("a port the cell does not have must fail")
+    with pytest.raises(ValueError, match="no port"):
+        tile_net(0, 0, "Q")
+
+
+def test_tile_ports_cover_every_net():
+    print("the tile's ports are the nets of its nine cells")
+    nets = {tile_net(row, column, port) for row in range(3) for column in range(3)
+            for port in ("BL", "BLB", "WL", "VCL", "VDD", "VSS")}
+    assert {name for name, _ in tile_ports()} == nets
 
 
 def test_symbol_keeps_port_order():

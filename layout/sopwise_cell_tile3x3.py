@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# Abutment tile of sopwise_cell
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+# read the kit and the tile's nets with the tool's own modules
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from sopwise import kit  # noqa: E402
+from sopwise.schematic import TILE_COLUMNS, TILE_ROWS, tile_net  # noqa: E402
+
+CELL = "sopwise_cell"
+TOP = f"{CELL}_tile{TILE_ROWS}x{TILE_COLUMNS}"
+PIN_LAYERS = [kit.LI_PIN, kit.MET1_PIN, kit.MET2_PIN]
+
+# Orientation of each cell by (column flipped, row flipped)
+ORIENTATIONS = {(0, 0): db.Trans.R0, (1, 0): db.Trans.M90, (0, 1): db.Trans.M0, (1, 1): db.Trans.R180}
+
+
+class LayoutError(RuntimeError):
+    """The cell layout is missing or not as the tile expects."""
+
+
+def read_cell(layout, cell_gds):
+    """Read the cell into layout and return it."""
+    if not pathlib.Path(cell_gds).is_file():
+        raise LayoutError(f"no layout at {cell_gds}")
+    layout.read(str(cell_gds))
+    if not layout.has_cell(CELL):
+        raise LayoutError(f"{cell_gds} has no cell {CELL}")
+    cell = layout.cell(CELL)
+    box = cell.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LayoutError(f"{CELL} does not start at the origin: {box}")
+    return cell
+
+
+def cell_pins(cell):
+    """Return (layer, port, box) of every labelled pin of the cell."""
+    layout = cell.layout()
+    pins = []
+    for layer in PIN_LAYERS:
+        shapes = cell.shapes(layout.layer(*layer))
+        boxes = [shape.bbox() for shape in shapes.each(db.Shapes.SBoxes | db.Shapes.SPolygons)]
+        for text in shapes.each(db.Shapes.STexts):
+            spot = db.Point(text.text.x, text.text.y)
+            under = [box for box in boxes if box.contains(spot)]
+            if len(under) != 1:
+                raise LayoutError(f"pin label {text.text.string} of {CELL} lies on {len(under)} pin boxes, not 1")
+            pins.append((layer, text.text.string, under[0]))
+    if not pins:
+        raise LayoutError(f"{CELL} has no labelled pins")
+    return pins
+
+
+def tile(cell_gds, rows=TILE_ROWS, columns=TILE_COLUMNS):
+    """Return (layout, top) of rows x columns cells mirrored across every shared edge."""
+    layout = db.Layout()
+    layout.dbu = kit.DBU_UM
+    cell = read_cell(layout, cell_gds)
+    width, height = cell.bbox().width(), cell.bbox().height()
+    pins = cell_pins(cell)
+    top = layout.create_cell(f"{CELL}_tile{rows}x{columns}")
+    labelled = set()
+    for row in range(rows):
+        for column in range(columns):
+
+            # place the cell mirrored like its neighbours in an array
+            flip_x, flip_y = column % 2, row % 2
+            place = db.Trans(ORIENTATIONS[flip_x, flip_y], (column + flip_x) * width, (row + flip_y) * height)
+            top.insert(db.CellInstArray(cell.cell_index(), place))
+
+            # label the cell's pins with the tile's nets
+            for layer, port, box in pins:
+                net, moved = tile_net(row, column, port), box.transformed(place)
+                if (layer, net, moved) in labelled:
+                    continue
+                labelled.add((layer, net, moved))
+                index = layout.layer(*layer)
+                top.shapes(index).insert(moved)
+                top.shapes(index).insert(db.Text(net, db.Trans(moved.center().x, moved.center().y)))
+    return layout, top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"Draw {TOP}, the cell mirrored across every edge.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    listing = commands.add_parser("devices", help="write the device list for the Magic step (none)")
+    listing.add_argument("sizes")
+    listing.add_argument("output")
+    drawing = commands.add_parser("draw", help="place the cell nine times")
+    drawing.add_argument("sizes")
+    drawing.add_argument("devices", help="folder of generated devices (unused)")
+    drawing.add_argument("output")
+    drawing.add_argument("subcells", nargs="+", help=f"the layout of {CELL}")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "devices":
+        output = pathlib.Path(arguments.output)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text("")
+        print(f"{TOP}: no devices of its own")
+        return 0
+    try:
+        if len(arguments.subcells) != 1:
+            raise LayoutError(f"{TOP} takes the layout of {CELL} alone, not {arguments.subcells}")
+        layout, top = tile(arguments.subcells[0])
+    except (OSError, RuntimeError) as problem:
+        print(f"{TOP}: {problem}", file=sys.stderr)
+        return 1
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.dbbox()
+    print(f"{TOP}: wrote {output}, {box.width():.3f} x {box.height():.3f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
