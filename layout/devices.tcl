@@ -1,16 +1,14 @@
 # Device generation in Magic
 
 # MOSFET from the kit's generator
-proc draw_mosfet {generator w l} {
-    set params [dict merge [${generator}_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 \
-             viasrc 0 viadrn 0 viagate 0 full_metal 0]]
-    set params [${generator}_check $params]
-    ${generator}_draw $params
+proc draw_mosfet {generator w l options} {
+    set parameters [dict merge [${generator}_defaults] [list w $w l $l] $options]
+    set parameters [${generator}_check $parameters]
+    ${generator}_draw $parameters
 }
 
 # Single-contact tap
-proc draw_tap {contact diffusion direction contact_half li_end diffusion_past_li} {
+proc draw_tap {contact interconnect diffusion direction contact_half interconnect_end diffusion_past} {
     box -${contact_half}um -${contact_half}um ${contact_half}um ${contact_half}um
     paint $contact
     if {$direction eq "vertical"} {
@@ -18,9 +16,9 @@ proc draw_tap {contact diffusion direction contact_half li_end diffusion_past_li
     } else {
         set ends {e w}
     }
-    foreach side $ends { box grow $side ${li_end}um }
-    paint li
-    foreach side $ends { box grow $side ${diffusion_past_li}um }
+    foreach side $ends { box grow $side ${interconnect_end}um }
+    paint $interconnect
+    foreach side $ends { box grow $side ${diffusion_past}um }
     paint $diffusion
 }
 

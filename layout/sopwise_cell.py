@@ -43,12 +43,13 @@ def device_name(role):
 
 def write_device_list(sizes, path):
     """Write the list that the Magic step reads, one device a line."""
-    lines = [f"{device_name(role)} mosfet {kit.generator(CELL_ROLES[role])} {width / 1000:.3f} {length / 1000:.3f}"
-             for role, (width, length) in sizes.items()]
+    options = " ".join(f"{key} {value}" for key, value in kit.MAGIC_MOSFET_OPTIONS.items())
+    lines = [f"{device_name(role)} mosfet {kit.generator(CELL_ROLES[role])} {width / 1000:.3f} "
+             f"{length / 1000:.3f} {{{options}}}" for role, (width, length) in sizes.items()]
     for name, kind, direction in TAPS:
         contact, diffusion = kit.MAGIC_TAPS[kind]
-        lines.append(f"{device_name(name)} tap {contact} {diffusion} {direction} {kit.TAP_CONTACT_HALF:g} "
-                     f"{kit.TAP_LI_END:g} {kit.TAP_DIFF_PAST_LI:g}")
+        lines.append(f"{device_name(name)} tap {contact} {kit.MAGIC_LOCAL_INTERCONNECT} {diffusion} {direction} "
+                     f"{kit.TAP_CONTACT_HALF:g} {kit.TAP_LI_END:g} {kit.TAP_DIFF_PAST_LI:g}")
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -23,9 +23,14 @@ XSCHEM_RC = "libs.tech/xschem/xschemrc"
 XSCHEM_SYMBOLS = {NFET: "sky130_fd_pr/nfet_01v8.sym", PFET: "sky130_fd_pr/pfet_01v8.sym"}
 MAGIC_RC = "libs.tech/magic/{kit}.magicrc"
 
-# Magic generators and tap layers
+# Magic generators and layers
+# Every device is one finger with no guard ring and no metal of its own,
+# because the layout scripts draw all wiring.
 MAGIC_GENERATOR = "sky130::" + MODEL_PREFIX + "{device}"
+MAGIC_MOSFET_OPTIONS = {"nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 0, "viasrc": 0, "viadrn": 0,
+                        "viagate": 0, "full_metal": 0}
 MAGIC_TAPS = {"ptap": ("psc", "psd"), "ntap": ("nsc", "nsd")}
+MAGIC_LOCAL_INTERCONNECT = "li"
 
 # GDS layers (layer, datatype)
 NWELL = (64, 20)
