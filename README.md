@@ -6,14 +6,14 @@ This release holds the bit cell, sopwise_cell, from first sizes to a signed-off 
 
 ## Set-up
 
-You need the tools of a SKY130 analog flow on your PATH (ngspice, xschem, Magic, Netgen, KLayout and the `signoff` command) and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`, with `$PDK` set to `sky130A`). Then run, from a clone:
+You need the tools of a SKY130 analog flow on your PATH (ngspice, xschem, Magic, Netgen, KLayout and the `signoff` command) and the SKY130 PDK under `$PDK_ROOT`, with `$PDK` naming the kit (default `sky130A`). Then run, from a clone:
 
 ```
 pip install -e ".[test]" && make size all && signoff run signoff/sopwise.toml
 make test
 ```
 
-The first command sizes the cell for the specification in signoff/sopwise.limits.toml, confirms it in batch ngspice, draws the schematic and the layout and signs them off. The second runs the tests. `.ci/run` runs both, after installing the Debian and Python packages it uses.
+The first command sizes the cell for the specification in signoff/sopwise.limits.toml, confirms it in batch ngspice, draws the schematics and layouts and signs them off. The second runs the tests, which print their progress. `.ci/run` runs both, after installing the Debian and Python packages it uses, and fails if the build changes any committed file in sizes/, xschem/ or lef/.
 
 ## Sign-off
 
@@ -35,17 +35,29 @@ The cell's devices are two pull-down and two access nfets, two pull-up pfets and
 | Step | Command | Output |
 |---|---|---|
 | Size | `make size` | sizes/column16.yaml, written only after batch ngspice meets read_snm and read_snm_eq2 at every corner on the schematic |
-| Draw schematics | `make schematics` | xschem/sopwise_cell.sch and .sym, typed out from the sizes by `python3 -m sopwise.schematic`, netlisted by xschem into build/netlists |
-| Draw layout | `make gds` | build/gds/sopwise_cell.gds, devices from Magic's device generators placed and wired by a klayout.db script |
-| Check abutment | `make check-abut` | a mirrored 2x2 tile of the cell in build/gds, checked with the kit's KLayout deck and Magic's full rules |
+| Draw schematics | `make schematics` | xschem/BLOCK.sch and .sym for every block, typed out from the sizes by `python3 -m sopwise.schematic`, netlisted by xschem into build/netlists |
+| Draw layout | `make gds` | build/gds/BLOCK.gds, devices from Magic's device generators placed and wired by a klayout.db script |
 | Abstract | `make lef` | build/lef/sopwise_cell.lef, compared by signoff with the committed lef/sopwise_cell.lef; `make update-lef` copies it there after a size change |
-| Sign off | `signoff run signoff/sopwise.toml` | DRC, LVS, extraction and the benches on the extracted cell at every corner |
+| Sign off | `signoff run signoff/sopwise.toml` | DRC, LVS and extraction of the cell and of its abutment tile, and the benches on the extracted cell at every corner |
 
-The sizing step takes the threshold and transconductance of both device types from ngspice operating points at each corner, sizes the pull-down from the square-law read condition and the pull-up from the write condition, and then runs benches/snm.spice on the schematic. The sizes file records the equation figures, the worst corner of each confirmed row and the command that made it.
+The sizing step takes the threshold and transconductance of both device types from ngspice operating points at each corner, sizes the pull-down from the square-law read condition and the pull-up from the write condition, and then runs benches/snm.spice on the schematic. It reads the corners and the limits of the rows it confirms from the limits file, and it refuses a size that the layout cannot draw. The sizes file records the equation figures, the worst corner of each confirmed row and the command that made it.
+
+The blocks are these:
+
+| Block | Schematic | Layout | Abstract |
+|---|---|---|---|
+| sopwise_cell | the bit cell | layout/sopwise_cell.py | lef/sopwise_cell.lef |
+| sopwise_cell_tile3x3 | nine repeated cells on three word lines and three bitline pairs | layout/sopwise_cell_tile3x3.py | none, it is a test structure |
+
+To add a block, give it a schematic generator in sopwise/schematic.py (an entry of BLOCKS) and a layout script layout/BLOCK.py with the two commands `devices SIZES LIST` and `draw SIZES DEVICES OUTPUT [SUBCELLS]`, then add its name to BLOCKS in the Makefile. A block built from other blocks names their netlists and layouts as prerequisites in the Makefile and in layout/layout.mk. The LEF takes its ports from the block's .subckt and PININFO lines in the schematic netlist.
+
+Kit names, GDS layers, drawing rules, the drawable device sizes and kit file paths live in sopwise/kit.py alone. `python3 -m sopwise.kit xschemrc` (or `magicrc`, `corners`) prints the path of a kit file for the Makefiles.
 
 ## Layout
 
-The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell. Cells abut mirrored in rows and columns, and `make check-abut` checks a 2x2 tile of them.
+The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
+
+Cells abut mirrored in rows and columns. The abutment tile sopwise_cell_tile3x3 places three rows of three cells so that every edge of the cell meets its mirror image: rows 0 and 1 meet at their VDD edges, rows 1 and 2 at their word-line edges, and the columns meet at both side edges. signoff judges the tile with DRC and LVS like any block. Rows 0 and 1 share one VDD rail and row 2 has its own, so the tile's VDD comes in two labelled pieces that a column joins above.
 
 Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 
