@@ -6,17 +6,17 @@ BLOCKS = sopwise_cell sopwise_cell_tile3x3
 LEF_BLOCKS = sopwise_cell
 TOOL = sopwise/kit.py sopwise/sizes.py sopwise/schematic.py
 
-# Kit file by name, from the kit module
+# look up a kit file in the kit module
 kit_file = $(or $(shell $(PYTHON) -m sopwise.kit $(1)),$(error the kit has no $(1) file))
 
 .PHONY: all size schematics test signoff clean
 all: schematics gds lef
 
-# Sizes, confirmed on the schematic
+# size the cell and confirm it on the schematic
 size:
 	$(PYTHON) -m sopwise.cellsize --design $(DESIGN)
 
-# Schematics typed out from the sizes, netlisted by xschem
+# type out the schematics and netlist them
 schematics: $(BLOCKS:%=build/netlists/%.spice)
 
 xschem/%.sch xschem/%.sym: $(SIZES) $(TOOL)
@@ -30,7 +30,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/netlists -N $*.spice $*.sch
 	grep -q '^\.subckt $* ' $@
 
-# Subcells of the schematics
+# netlist the subcells with their parents
 build/netlists/sopwise_cell_tile3x3.spice: xschem/sopwise_cell.sch xschem/sopwise_cell.sym
 
 test:

@@ -1,6 +1,4 @@
 # Layout rules of every block
-# A block is drawn by layout/BLOCK.py, which writes its device list for the
-# Magic step and then places and wires the generated devices.
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_MAGIC ?= magic
@@ -13,11 +11,11 @@ gds: $(BLOCKS:%=build/gds/%.gds)
 
 lef: $(LEF_BLOCKS:%=build/lef/%.lef)
 
-# Device list
+# list the devices for Magic
 build/layout/%/devices.txt: $(LAYOUT_SIZES) layout/%.py $(TOOL)
 	$(LAYOUT_PYTHON) layout/$*.py devices $(LAYOUT_SIZES) $@
 
-# Devices from the kit's generators
+# generate the devices in Magic
 build/layout/%/devices.done: build/layout/%/devices.txt layout/devices.tcl
 	rm -f $@
 	LAYOUT_DEVICE_LIST=$< LAYOUT_DEVICE_DIR=$(@D) $(LAYOUT_MAGIC) -dnull -noconsole \
@@ -28,17 +26,17 @@ build/layout/%/devices.done: build/layout/%/devices.txt layout/devices.tcl
 	grep '^wrote ' $(@D)/magic.log || true
 	touch $@
 
-# Block layout
+# place and wire the block
 build/gds/%.gds: build/layout/%/devices.done layout/%.py $(LAYOUT_SIZES) $(TOOL)
 	$(LAYOUT_PYTHON) layout/$*.py draw $(LAYOUT_SIZES) build/layout/$* $@ $(filter build/gds/%,$^)
 
-# Subcells of the layouts
+# draw the subcells first
 build/gds/sopwise_cell_tile3x3.gds: build/gds/sopwise_cell.gds
 
-# Abstract, with the ports of the schematic netlist
+# write the abstract with the netlist's ports
 build/lef/%.lef: build/gds/%.gds build/netlists/%.spice layout/lef.py $(TOOL)
 	$(LAYOUT_PYTHON) layout/lef.py $< build/netlists/$*.spice $* $@
 
-# Committed abstracts
+# copy the abstracts for commit
 update-lef: $(LEF_BLOCKS:%=build/lef/%.lef)
 	cp $^ lef/

@@ -11,7 +11,7 @@ import klayout.db as db
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sopwise import kit  # noqa: E402
 
-# LEF direction of each xschem pin kind, and use of each supply
+# LEF directions and supply uses
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VCL": "POWER", "VDD": "POWER", "VSS": "GROUND"}
 
@@ -53,7 +53,7 @@ def read_ports(netlist, top):
 
 
 def rectangles(region):
-    """A Manhattan region as sorted rectangles in nm."""
+    """Return a Manhattan region as sorted rectangles in nm."""
     boxes = []
     for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
         if not polygon.is_box():
@@ -78,7 +78,7 @@ def abstract(gds, top, ports):
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{top} does not start at the origin: {box}")
 
-    # Pins under each label
+    # find the pins under each label
     pins = {name: [] for name, _, _ in ports}
     taken = {}
     for name, drawing, pin in kit.LEF_METALS:
@@ -99,7 +99,7 @@ def abstract(gds, top, ports):
     if missing:
         raise LefError(f"{top} has no label for {', '.join(missing)}")
 
-    # Obstructions over the rest
+    # obstruct the rest of the metal
     obstructions = []
     for name, drawing, _ in kit.LEF_METALS:
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*drawing))).merged()

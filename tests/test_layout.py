@@ -74,17 +74,20 @@ def base_cell(tmp_path_factory):
 # Sizes file
 
 def test_sizes_are_read_in_nm(tmp_path):
+    print("the sizes file is read in nm")
     sizes = sopwise_cell.read_sizes(write_sizes(tmp_path / "sizes.yaml", BASE_SIZES))
     assert sizes == {"pull_down": (930, 150), "pull_up": (420, 170), "access": (420, 150), "clamp": (420, 150)}
 
 
 def test_missing_sizes_file_is_refused(tmp_path):
+    print("a missing sizes file must fail and write no device list")
     output = tmp_path / "devices.txt"
     assert sopwise_cell.main(["devices", str(tmp_path / "none.yaml"), str(output)]) == 1
     assert not output.exists()
 
 
 def test_garbled_sizes_file_is_refused(tmp_path):
+    print("a garbled sizes file must fail")
     sizes = tmp_path / "sizes.yaml"
     sizes.write_text("cell: [pull_down: {w: 0.84\n")
     with pytest.raises(sopwise_cell.SizesError, match="not YAML"):
@@ -92,6 +95,7 @@ def test_garbled_sizes_file_is_refused(tmp_path):
 
 
 def test_sizes_without_a_device_are_refused(tmp_path):
+    print("a sizes file without the clamp must fail")
     sizes = dict(BASE_SIZES)
     del sizes["clamp"]
     with pytest.raises(sopwise_cell.SizesError, match="clamp"):
@@ -111,6 +115,7 @@ def test_sizes_without_a_device_are_refused(tmp_path):
     ("pull_up", (True, 0.15), False),
 ])
 def test_size_limits(tmp_path, role, size, accepted):
+    print(f"{role} at {size}: accepted {accepted}")
     sizes = dict(BASE_SIZES, **{role: size})
     file = tmp_path / "sizes.yaml"
     lines = ["cell:"] + [f"  {name}: {{w: {width!r}, l: {length!r}}}".replace("'", '"')
@@ -126,12 +131,14 @@ def test_size_limits(tmp_path, role, size, accepted):
 # Drawing
 
 def test_draw_refuses_missing_device_layouts(tmp_path):
+    print("a missing device layout must fail and write no cell")
     sizes = write_sizes(tmp_path / "sizes.yaml", BASE_SIZES)
     assert sopwise_cell.main(["draw", str(sizes), str(tmp_path / "nothing"), str(tmp_path / "cell.gds")]) == 1
     assert not (tmp_path / "cell.gds").exists()
 
 
 def test_access_width_moves_the_drawn_access_devices(base_cell, tmp_path):
+    print("a wider access device in the sizes file is drawn wider")
     wide = build_cell(tmp_path, dict(BASE_SIZES, access=(0.84, 0.15)))
     print("access gates:", gate_widths(base_cell, "access"), "then", gate_widths(wide, "access"))
     assert gate_widths(base_cell, "access") == [420, 420]
@@ -140,6 +147,7 @@ def test_access_width_moves_the_drawn_access_devices(base_cell, tmp_path):
 
 
 def test_storage_node_labels_sit_on_the_bitline_side(base_cell):
+    print("Q sits beside BL and QB beside BLB")
     layout = db.Layout()
     layout.read(str(base_cell))
     top = layout.cell(sopwise_cell.CELL)
