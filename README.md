@@ -63,7 +63,14 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 
 ## Faults
 
-Three deliberate test bugs in tests/faults are planted by signoff in copies of the project, and each must be caught: both access devices widened to 1.5 um in the sizes file (caught by read_snm), a met1 short from a clamp's VCL terminal to BL (caught by LVS), and the n-well pulled into the p-tap (caught by DRC).
+Four deliberate test bugs in tests/faults are planted by signoff in copies of the project, and each must be caught:
+
+| Fault | Change | Caught by |
+|---|---|---|
+| access_widened | both access devices widened to 1.5 um in the sizes file | read_snm |
+| clamp_bitline_short | a met1 short from a clamp's VCL terminal to BL | LVS of the cell |
+| cut_well_spacing | the n-well pulled towards the p-tap | DRC of the cell |
+| word_line_pad_at_edge | the word-line poly pad stretched 30 nm towards the bottom edge, clean in the cell alone | DRC of the abutment tile, where rows 1 and 2 meet at their word-line edges |
 
 ## Benches
 
