@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # sopwise_cell layout
 
-import argparse
 import pathlib
 import sys
 
 import klayout.db as db
+
+import block
 
 # read the sizes and the kit with the tool's own modules
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -353,17 +354,7 @@ def draw(sizes, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the sopwise_cell layout from its sizes.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    listing = commands.add_parser("devices", help="write the device list for the Magic step")
-    listing.add_argument("sizes")
-    listing.add_argument("output")
-    drawing = commands.add_parser("draw", help="place and wire the generated devices")
-    drawing.add_argument("sizes")
-    drawing.add_argument("devices", help="folder of the generated device GDS files")
-    drawing.add_argument("output")
-    drawing.add_argument("subcells", nargs="*", help="layouts of subcells (the cell has none)")
-    arguments = parser.parse_args(argv)
+    arguments = block.parse("Draw the sopwise_cell layout from its sizes.", argv)
     try:
         sizes = read_sizes(arguments.sizes)
         if arguments.command == "devices":

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Abutment tile of sopwise_cell
 
-import argparse
 import pathlib
 import sys
 
 import klayout.db as db
+
+import block
 
 # read the kit and the tile's nets with the tool's own modules
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -86,17 +87,7 @@ def tile(cell_gds, rows=TILE_ROWS, columns=TILE_COLUMNS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Draw {TOP}, the cell mirrored across every edge.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    listing = commands.add_parser("devices", help="write the device list for the Magic step (none)")
-    listing.add_argument("sizes")
-    listing.add_argument("output")
-    drawing = commands.add_parser("draw", help="place the cell nine times")
-    drawing.add_argument("sizes")
-    drawing.add_argument("devices", help="folder of generated devices (unused)")
-    drawing.add_argument("output")
-    drawing.add_argument("subcells", nargs="+", help=f"the layout of {CELL}")
-    arguments = parser.parse_args(argv)
+    arguments = block.parse(f"Draw {TOP}, the cell mirrored across every edge.", argv)
     if arguments.command == "devices":
         output = pathlib.Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)
