@@ -1,10 +1,12 @@
 Design review table
 ===================
 
-This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. Only step 1 (the cell, its schematic and layout, the SNM and leakage benches, signoff in CI and the pending list) is being built now, so almost every finding is still open.
+This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list. The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding is therefore still open.
 
 Findings of the first review
 ----------------------------
+
+The figures in the failing cases of the first review come from the reviewers' hand calculations and were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +50,7 @@ Findings of the first review
    * - R7. Nothing checks the count path under mismatch
      - Without a mismatch row on the comparators, a least-area search shrinks their input pair until about 7 % of comparators misread a level 50 mV from VTH2. A count-1 read also puts BLB near 0.62 V on the other row's stored 1, a write-like disturb that the read SNM bench never applies.
      - serious
-     - count_decode and count_data_kept also run in 30 samples and count_margin_mc is printed. The comparator offsets have sigma and mean rows, and the count_margin_net goal keeps the count margin above the worse comparator's abs(mean) + 6 sigma. A study holds the lowest count-1 level against the write-trip voltage of the cell at fs and 125 C.
+     - count_decode and count_data_kept also run in 30 samples and count_margin_mc is printed. The comparator offsets have sigma and mean rows, and the count_margin_net goal keeps the count margin above the worse comparator's abs(mean) + 6 sigma. A study holds the lowest count-1 level against the write-trip voltage of the cell. The first plan put that study at fs and 125 C, and R14 moves it to sf and -40 C, where the disturb is worst.
      - Open. Step 4 adds the compare bench with 30 samples, step 6 the count bench with 30 samples, and step 10 the count disturb study.
    * - R8. T_C can pass with no write
      - If the cell already holds the value being written, every width passes. The bisection then returns its floor and the sweep passes on its first point, so tc and tc_sweep_gap both pass although nothing was written.
@@ -59,7 +61,7 @@ Findings of the first review
      - Parallel stages take four times longer on 2 cores than on 8, so the plan's 30 minutes on 8 cores become about 99 minutes. A pytest sizing run at every corner would take 48 minutes alone.
      - serious
      - The budget is kept in core-minutes (95 in all, about 50 minutes on 2 cores). The pytest sizing run is three trials of the cell at one corner, and the optimiser is bounded by its trial count and runs each bench only at its row's worst corners.
-     - The CI budget page (doc/ci_budget.md) records a run of .ci/run pinned to two cores with its time by stage: 106 s in all for the bit cell (run of commit ef8828e). Each later step records a new run there.
+     - The CI budget page records a run of .ci/run pinned to two cores with its time by stage: 106 s in all for the bit cell (run of commit ef8828e). Each later step records a new run there.
    * - R10. The pattern row passes with wrong reads
      - A March test makes 320 reads, so a floor of 128 correct bits still passes with 192 wrong reads.
      - minor
@@ -70,16 +72,16 @@ Findings of the first review
      - minor
      - The bisection runs on whole picoseconds and reports the least width that writes, so it can never exceed a passing sweep point.
      - Open. Step 5 adds the write bench and a case with T_C exactly on a sweep point.
-   * - R12. The 8 um2 cell is below the generator floor
-     - One generated device with its contacts takes about 1.2 um2 at W = 0.42 um, so eight devices with the well gap and taps need about 11 um2 before any wiring.
+   * - R12. The 8 um2 cell is below the generator floor (withdrawn)
+     - The review estimated about 1.2 um2 for one generated device with its contacts at W = 0.42 um, and about 11 um2 for eight devices with the well gap and taps before any wiring. That estimate was never measured. The measurement in the study "Area of the generated devices" does not bear it out, so the claim of a generator floor is withdrawn.
      - minor
-     - None to the row, because the floor comes from the device generators. The row stays a stretch target, the area model uses the drawn floor, and the datasheet reports the drawn area against 8 um2.
-     - The signoff run reports the drawn area as the stretch row cell_area: 12.564 um2 (2.400 x 5.235 um, in the pinned CI run of commit ef8828e), missed against 8 um2 and listed in signoff/pending. The area model against the drawn cell is open, and step 8 adds it with the least-area search. Step 10 puts the drawn area in the datasheet.
+     - None to the row, which stays a stretch target. The generators' device boxes do not put 8 um2 out of reach, and the drawn cell misses it because of its wiring and spacing, not because of a floor. The area model uses the drawn cell, and the datasheet reports the drawn area against 8 um2.
+     - The study "Area of the generated devices" measured the generated devices with layout/device_boxes.py in a clone of commit aeb99e7 on 2026-12-25. The whole boxes of the eight transistors and the two taps, wells and implants included, add up to 7.878 um2, and their boxes over diffusion, poly and contacts to 4.889 um2. The drawn cell is 12.564 um2 (2.400 x 5.235 um, in the signoff stage of the pinned CI run of commit ef8828e). Of that, 4.596 um2 lies outside every placed device box, in the word-line contact row, the band of taps and cross-coupling straps between the n and p devices, the n-tap row and the met1 tracks. tests/test_device_boxes.py checks the measurement on synthetic boxes and on a generated 0.42/0.15 um nfet. The stretch row cell_area reports the drawn area, missed against 8 um2 and listed in signoff/pending. The area model against the drawn cell is open, and step 8 adds it with the least-area search. Step 10 puts the drawn area in the datasheet.
 
 Cases of the second review
 --------------------------
 
-A second review of the plan raised four cases. It gave no severities, so the ones below use the scale of the first review. Case 1 was simulated on the cell schematic in the study "Count with one input low". Cases 2, 3 and 4 were not simulated, and they concern blocks that are not built yet, so each carries the rule that those blocks must follow.
+A second review of the plan raised four cases. It gave no severities, so the ones below use the scale of the first review. Case 1 was simulated on the cell schematic in the study "Count with one input low". Cases 2, 3 and 4 were not simulated. The plan and the locked specification now answer part of cases 1, 2 and 4, and the plan answers part of case 3, so the last column keeps only what the specification does not yet hold, as a rule for the blocks that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -93,30 +95,65 @@ A second review of the plan raised four cases. It gave no severities, so the one
      - Status
      - Rule for the part not built yet
    * - Case 1. A count with one input low
-     - With weights 1, 1 and inputs 1, 0 only one word line rises, so one cell pulls BLB down against its own clamp alone. That is the ratio of a count of 2, and GE2 reports 2 where the count is 1. count_decode varies only the data of two raised rows, so it does not see this.
+     - With weights 1, 1 and inputs 1, 0 only one word line rises, so one cell pulls BLB down against its own clamp alone. That is the ratio of a count of 2, and GE2 reports 2 where the count is 1. The first count_decode row varied only the data of two raised rows, so it did not see this.
      - serious
-     - None chosen yet. The study "Count with one input low" (run by benches/study_count_inputs.sh on the sizes of sizes/column16.yaml) confirms the case at tt on the schematic. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. Every count of 1 from a single raised row sits at the count-2 level. A dummy clamp pair per column, raised when exactly one input is 1, is one possible fix and was not simulated.
-     - The study "Count with one input low" (tt, schematic, ideal sources). Open for the column, and step 6 adds the count bench.
-     - still open
-     - The column must decode all 16 combinations of inputs and weights, by a dummy clamp pair or another fix. The count bench runs all 16 at every corner and in the mismatch set, and a project row requires every one of them to decode.
+     - The clamp row sopwise_clamp, two clamp nfets on the input DWL, is raised with the word lines in a count whose two inputs hold exactly one 1, so that every count with a raised row has two clamps on each bitline (*sopwise architecture*, section "The column"). count_decode and count_decode_mc of the specification now name all 16 combinations of inputs and weights. The clamp row is sized on its own (R13).
+     - The study "Count with one input low" (run by benches/study_count_inputs.sh on the sizes of sizes/column16.yaml, tt, schematic, ideal sources) confirms the case. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. The clamp row is not built or simulated yet. The count study of step 4 sizes it, and the count bench of step 6 runs count_decode over all 16 combinations.
+     - open
+     - None beyond the specification.
    * - Case 2. Counts on eight columns
-     - Every count row names sopwise_column16 and array_pattern only writes and reads bits, so no count is simulated on an extracted sopwise_column8 or on the array. In the array the eight GE2 comparators strobe together on one shared VTH2 tap, which the case estimates can move by up to 80 mV, more than the 50 mV count margin.
+     - Every count row named sopwise_column16 and array_pattern only writes and reads bits, so no count was simulated on an extracted sopwise_column8 or on the array. In the array the eight GE2 comparators strobe together on one shared VTH2 tap, which the case estimates can move by up to 80 mV, more than the 50 mV count margin.
      - serious
-     - The rail part is already in the plan, whose rail budget covers eight columns on one ladder (*sopwise architecture*, section "Rail budget"). The threshold taps and the count benches on the eight-row blocks are not built yet. The 80 mV estimate was not checked.
-     - Open. Step 4 adds the threshold taps, step 6 the count benches and step 7 the array.
+     - The specification now holds count_decode_array, count_margin_array and count_data_kept_array on sopwise_array8x8, with all eight columns strobed together and mixed data across the columns. The rail budget of the plan covers eight columns on one ladder (*sopwise architecture*, section "Rail budget"). The 80 mV estimate was not checked.
+     - Open. Step 4 adds the threshold taps, step 6 the count benches and step 7 the array and its count bench.
      - not built yet
-     - The count decode, count margin and data-kept benches also run on the extracted sopwise_column8 and sopwise_array8x8, with all columns strobed together and mixed data across the columns. The threshold taps are sized for eight columns.
+     - The count decode, count margin and data-kept benches also run on the extracted sopwise_column8. The threshold taps are sized for eight columns strobed together (R16).
    * - Case 3. One timing for every corner
-     - The plan lets the datasheet give the word-line, SAE and CMP_EN timing at each corner (*sopwise architecture*, section "Timing"). A user's timing generator cannot know the process corner, so no single usable timing is proved.
+     - The first plan let the datasheet give the word-line, SAE and CMP_EN timing at each corner. A user's timing generator cannot know the process corner, so no single usable timing was proved.
      - serious
-     - None yet. The section "Timing" of the plan still gives the timing at each corner and must change to one set for all corners. Nothing that drives these inputs is built yet.
+     - The plan now holds one timing set for all corners, with a tolerance on each edge, in one file of .param lines that every bench includes (*sopwise architecture*, section "Timing"). The specification has no row on it. Nothing that drives these inputs is built yet.
      - Open. Step 5 adds the read and write benches and step 6 the count and supply benches.
      - not built yet
      - One set of word-line, SAE, CMP_EN and PRE_B timings holds for all corners, with a tolerance on each edge. Every bench uses that set at every corner and runs each edge at both ends of its tolerance.
    * - Case 4. Count disturb under mismatch at fs
-     - count_data_kept_mc names no corners, so its 30 samples run at tt only, while the count disturb is worst at fs and 125 C.
+     - count_data_kept_mc named no corners, so its 30 samples ran at tt only, while the case took the count disturb to be worst at fs and 125 C. R14 finds it worst at sf and -40 C.
      - serious
-     - Part of it is already in the plan. count_data_kept runs at all five corners on nominal devices, and a study holds the lowest count-1 level against the write-trip voltage at fs and 125 C (*sopwise architecture*, section "Measures"). Mismatch at fs is not covered.
-     - Open. Step 6 adds the count bench and step 10 the count disturb study.
+     - count_data_kept_mc of the specification now runs in 30 samples at tt, sf and fs, and count_data_kept runs at all five corners on nominal devices. The count disturb study runs at sf and -40 C on the two-row count 1 level (R14).
+     - Open. Step 6 adds the count bench, and the count disturb study comes with the count study of step 4 and the studies of step 10.
      - not built yet
-     - count_data_kept runs in 30 samples at fs as a project row. The disturb margin, from the lowest count-1 level to the write-trip voltage of the cell, must exceed six sigma of that write-trip voltage.
+     - The disturb margin, from the lowest two-row count 1 level to the write-trip voltage of the cell, must exceed six sigma of that write-trip voltage.
+
+Findings of the clamp row review
+--------------------------------
+
+The plan answered case 1 with the clamp row, one timing set for all corners, count rows on the array and the count disturb in the mismatch set. A second round of *Design review of the column plan* (section "Second round: the clamp row") checked that change. The reviewer worked from the requirements and the changed plan, by reading and by short schematic simulations of a trial sizing of the reviewer's own (ideal VCL, 20 fF bitlines, 1 ns word line). The figures below come from that trial unless a row names another run. Nothing in the project covers these findings yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R13. A clamp row drawn like the cell's clamps leaves no VTH2 tap with 50 mV
+     - With the clamp row equal to the cell's clamps, the one-input count 1 level is one cell against two clamps. The trial put the count 2 and one-input count 1 levels at 0.359 and 0.514 V at tt, 0.299 and 0.412 V at fs, and 0.413 and 0.619 V at ff. A VTH2 ratio that keeps 50 mV at fs must be at most 0.2235 of VDD, and one that keeps 50 mV at ff at least 0.2338, so no tap exists and the best leaves 40 mV. In the 1.52 V phase of the supply square at fs the level sits about 7 mV from VTH2.
+     - serious
+     - The clamp row is sized on its own. In the trial, twice the width left 70 mV and three times 121 mV. The count study checks one VTH2 ratio against every level at all five corners and both phases of the supply square before the ladder and comparators are sized.
+     - Open. The count study of step 4 sizes the clamp row and checks the VTH2 ratio on the schematic. count_margin and supply_reads on the extracted column follow with the column of step 5 and the count and supply benches of step 6.
+   * - R14. The count disturb is checked at fs, but it is worst at sf
+     - In this kit's library sf has the fast nfet and the slow pfet. The disturb is an access nfet pulling down a node held by a pfet, so it is worst at sf and -40 C. In a two-row count with weights 1 and 0, the trial kept both cells at tt, ss, ff and fs, but the row storing 0 was written within the 1 ns word line at sf, in all twelve cell and clamp sizings tried and for VCL taps of 0.7 to 0.9 VDD.
+     - serious
+     - count_data_kept_mc runs at tt, sf and fs, as the specification now holds. The count disturb study runs at sf and -40 C on the two-row count 1 level. The disturb becomes a sizing condition of the cell's pull-up, checked against T_C at fs. A later schematic trial of the plan (pull-up 1.26/0.17 um, access 0.42/0.15 um, ideal driver) gave T_C at fs of 168 ps. DWL stays raised for one input only, and a lower word-line level for counts would be an architecture change for review.
+     - Open. The count study of step 4 adds the disturb at sf and the pull-up sizing. The count bench of step 6 runs count_data_kept at five corners and in 30 samples at tt, sf and fs, and step 10 adds the disturb study.
+   * - R15. An early strobe flatters the one-input count 1 level
+     - The one-input count 1 level falls towards VTH2 from above and settles slowly. With about 35 fF of bitline at ss, BLB is 0.527 V at 0.7 ns and 0.447 V at 0.9 ns, so a strobe at the early end of a 0.2 ns tolerance overstates the count margin by 60 to 80 mV. Decode was never tried at the late end, where a count 1 can read as 2.
+     - serious
+     - A margin or decision that either end can hurt is measured at both ends of the strobe tolerance and the worse is kept. data_kept uses the long end of the word-line pulse. The early end of the strobe must follow the settling time at ss on the extracted column, and the CI budget books the extra runs.
+     - Open. The column benches of step 5 and the count bench of step 6 run at both strobe ends.
+   * - R16. An nfet capacitor on the VTH2 tap gives about half its capacitance
+     - At 0.40 V a 5/4 um nfet_01v8 gives 3.9 to 5.2 fF/um2 (lowest at ff and sf) against 7.8 fF/um2 near 1.4 V. A capacitor sized from gate area lets eight strobes move VTH2 by 1.5 to 2 times the 10 mV target, and the array bench only printed the move.
+     - minor
+     - Every tap capacitor is sized from its C-V at the tap's own voltage at ff and sf, -40 C, and the largest move is held by a row of the project's own.
+     - Open. The ladder of step 4 adds the C-V sizing of the tap capacitors with its ladder bench, and the array count bench of step 7 adds the row on the largest move.

@@ -8,11 +8,10 @@ import sys
 
 import klayout.db as db
 
-# Kit module from the project root
+# Import the kit module from the project root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sopwise import kit  # noqa: E402
-
-CELL = "sopwise_cell"
+from sopwise_cell import CELL, device_name  # noqa: E402
 
 # Devices of one cell and how often each is placed
 TRANSISTORS = {"pull_down": 2, "pull_up": 2, "access": 2, "clamp": 2}
@@ -38,10 +37,6 @@ class Device:
     def size(self, box):
         """Return width, height and area of a box in um and um2."""
         return box.width() * self.dbu, box.height() * self.dbu, box.area() * self.dbu ** 2
-
-
-def device_name(role):
-    return f"{CELL}_{role}"
 
 
 def layer_box(cell, layers):
@@ -123,6 +118,8 @@ def report_placed(file):
     if cell.bbox().empty():
         raise BoxError(f"{file}: cell {CELL} is empty")
     dbu = layout.dbu
+
+    # List the placed boxes
     covered = db.Region()
     print(f"device_boxes: placed devices of {CELL} in {file}")
     for instance in sorted(cell.each_inst(), key=lambda instance: (instance.bbox().bottom, instance.bbox().left)):
@@ -132,6 +129,8 @@ def report_placed(file):
               f"   y {box.bottom * dbu:6.3f} to {box.top * dbu:6.3f}")
     if covered.is_empty():
         raise BoxError(f"{file}: cell {CELL} places no devices")
+
+    # Compare their union with the outline
     outline = cell.bbox()
     area, union = outline.area() * dbu ** 2, covered.merged().area() * dbu ** 2
     print(f"cell {outline.width() * dbu:.3f} x {outline.height() * dbu:.3f} um = {area:.4f} um2, "
@@ -143,6 +142,8 @@ def main(argv=None):
     parser.add_argument("folder", help="folder of the generated device GDS files")
     parser.add_argument("--placed", metavar="GDS", help="drawn sopwise_cell layout to compare with")
     arguments = parser.parse_args(argv)
+
+    # Measure, then compare with the drawn cell
     try:
         print(f"device_boxes: measuring {arguments.folder}")
         transistors, taps = measure_all(arguments.folder)

@@ -1,10 +1,10 @@
 # Count with one input low
 
-The count is read on BLB as the AND of the word-line inputs and the stored weights, summed over two rows (*sopwise architecture*, section "The column"). Each clamp is gated by its own row's word line. A count of 1 can therefore come from two different circuits. With both word lines raised and one weight at 1, one cell pulls BLB down against two clamps. With one word line raised and its weight at 1, one cell pulls BLB down against one clamp, which is the ratio of a count of 2. This study simulates both on the cell schematic to show whether BLB tells them apart.
+The count is read on BLB as the AND of the word-line inputs and the stored weights, summed over two rows (*sopwise architecture*, section "The column"). Each clamp is gated by its own row's word line. A count of 1 can therefore come from two different circuits. With both word lines raised and one weight at 1, one cell pulls BLB down against two clamps. With one word line raised and its weight at 1, one cell pulls BLB down against one clamp, which is the ratio of a count of 2. This study simulates both on the cell schematic and shows whether BLB tells them apart.
 
 ## Set-up
 
-The testbench places two sopwise_cell instances from the schematic netlist on one BL and BLB pair, at tt, 1.8 V and 27 C. The figures below were made by `benches/study_count_inputs.sh` with the cell sizes of sizes/column16.yaml (pull-down devices 0.93/0.15 um, pull-up devices 0.42/0.17 um, access and clamp devices 0.42/0.15 um), netlisted by `make schematics` with xschem and its diffusion areas and perimeters.
+The testbench places two sopwise_cell instances from the schematic netlist on one BL and BLB pair, at tt, 1.8 V and 27 C. The figures below were made by `benches/study_count_inputs.sh` with the cell sizes of sizes/column16.yaml (pull-down devices 0.93/0.15 um, pull-up devices 0.42/0.17 um, access and clamp devices 0.42/0.15 um), netlisted by `make schematics` with xschem, diffusion areas and perimeters included.
 
 | Item | Value |
 |---|---|
@@ -19,13 +19,13 @@ Every source is ideal and the bitline is a lumped capacitor, so the figures are 
 
 ## Running it
 
-Netlist the cell to build/netlists/sopwise_cell.spice first, then run this from the project root with PDK_ROOT set:
+Before you run the study, netlist the cell to build/netlists/sopwise_cell.spice with `make schematics`. Then run this from the project root with PDK_ROOT set:
 
 ```
 benches/study_count_inputs.sh
 ```
 
-The script fills the PDK root into benches/study_count_inputs.spice, runs all 16 cases in one batch ngspice run on one thread and writes build/studies/count_inputs/cases.txt. It fails if any case printed fewer than ten figures.
+The script fills the path of the kit's corner library into benches/study_count_inputs.spice, runs all 16 cases in one batch ngspice run on one thread and writes build/studies/count_inputs/cases.txt. It fails unless each of the 16 cases printed exactly ten figures.
 
 ## Results
 
@@ -54,7 +54,7 @@ A bitline that no cell pulls down rises about 18 mV above VDD for each raised wo
 
 ## Finding
 
-The case holds. With weights 1, 1 and inputs 1, 0, BLB ends the pulse at 0.369 V, the same as count 2 within 0.001 mV. Count 1 with both word lines raised ends at 0.631 V. Every count of 1 that comes from a single raised row (four of the six count-1 cases) sits at the count-2 level, so a VTH2 between the count-1 and count-2 levels of the plan reads each of them as 2. The count_decode row of the specification varies only the data of two raised rows and would not see this.
+The case holds. With weights 1, 1 and inputs 1, 0, BLB ends the pulse at 0.369 V, the same as count 2 within 0.001 mV. Count 1 with both word lines raised ends at 0.631 V. Every count of 1 that comes from a single raised row (four of the six count-1 cases) sits at the count-2 level, so a VTH2 between the count-1 and count-2 levels of the plan reads each of them as 2. The count_decode row of the specification, as it stood when the study was run, varied only the data of two raised rows and would not have seen this.
 
 Strobing early is no fix. At 0.3 ns after the word-line 50 % point the single-row count 1 is 69 mV above count 2 (0.439 V against 0.369 V), because one cell discharges the bitline more slowly than two. A VTH2 midway would leave 35 mV on each side, less than the specification's count_margin limit of 50 mV, and the gap closes as BLB settles, so it would also depend on the strobe time, the bitline capacitance and the corner. The column must decode all 16 combinations of inputs and weights, by a dummy clamp pair or another fix. No fix was simulated in this study.
 
