@@ -55,25 +55,31 @@ def parse_figures(text):
 
 
 def run_deck(deck_text, folder, corner, includes=(), expect=(), post=None):
-    """Run one deck at one corner in folder and return its figures.
+    """Run one deck at one corner in folder and return its figures and those of post.
 
-    includes are netlists placed after the corner header; expect lists the
-    figures that must appear; post is a command run in the project root with
-    SIGNOFF_DIR set to the run folder, whose figures are added.
+    post is a shell command, run from the current folder with SIGNOFF_DIR set to
+    the run folder.
     """
+    # Pin ngspice to one thread
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Insert the corner header after the title
     lines = deck_text.splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     header = corner_header(corner)
     header += "".join(f".include {Path(path).resolve()}\n" for path in includes)
     (folder / "run.sp").write_text(f"{title}\n{header}{body}\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Run ngspice
     log = folder / "run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env, check=False)
+                                stderr=subprocess.STDOUT, env=environment, check=False)
+
+    # Fail on exit status or error lines
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode}; see {log}")
@@ -82,16 +88,21 @@ def run_deck(deck_text, folder, corner, includes=(), expect=(), post=None):
         if any(word in lower for word in ERROR_WORDS) and not lower.startswith("warning"):
             raise RunError(f"ngspice reported {line.strip()!r}; see {log}")
     figures = parse_figures(text)
+
+    # Add the figures of the post command
     if post:
-        post_env = dict(env, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_CORNER=corner.name,
-                        SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_TEMP=f"{corner.temp:g}")
+        post_environment = dict(environment, SIGNOFF_DIR=str(folder.resolve()),
+                                SIGNOFF_CORNER=corner.name, SIGNOFF_VDD=f"{corner.vdd:g}",
+                                SIGNOFF_TEMP=f"{corner.temp:g}")
         post_log = folder / "post.log"
         with open(post_log, "w") as handle:
             result = subprocess.run(post, shell=True, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=post_env, check=False)
+                                    env=post_environment, check=False)
         if result.returncode != 0:
             raise RunError(f"post script failed with exit {result.returncode}; see {post_log}")
         figures.update(parse_figures(post_log.read_text(errors="replace")))
+
+    # Require every expected figure
     missing = [name for name in expect if name not in figures]
     if missing:
         raise RunError(f"no figure {', '.join(missing)} was printed; see {log}")

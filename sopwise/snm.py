@@ -16,7 +16,7 @@ REVERSE_FILE = "snm_rev.txt"
 MIN_ROWS = 50
 SWEEP_STEP = 2e-3
 
-# Treat gaps under a nanovolt as touching, so that rounding adds no crossing
+# Treat gaps under a nanovolt as touching, so that rounding adds no crossing.
 TOUCH = 1e-9
 SLOPE_TOUCH = 1e-9
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -70,13 +70,14 @@ class Eq2Margins:
 
 def read_transfer(path, forced, free):
     """Read one ngspice wrdata transfer curve, the forced node as input."""
+    # Read text
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise SnmError(f"{path}: cannot read ({error})") from error
 
-    # Require the closing newline, since a cut file loses it
+    # Require the closing newline
     if not text.endswith("\n"):
         raise SnmError(f"{path}: no newline at the end, the file is cut short")
     lines = text[:-1].split("\n")
@@ -149,20 +150,16 @@ def _sign_runs(values, touch):
 
 
 def largest_square(forward, reverse):
-    """Return the sides of the largest squares in both lobes of the butterfly, in V.
-
-    The forward curve gives QB = f(Q) and the reverse curve Q = g(QB). The
-    q_low lobe holds the state with Q low and QB high.
-    """
-    # Place both curves in the (Q, QB) plane, each extended past its sweep
-    # A stable point lies where one curve's high output meets the end of the
-    # other curve's sweep, so without the extension it would hang on rounding.
+    """Return the side of the largest square in each lobe of the butterfly, in V."""
+    # Extend both curves past their sweeps before placing them in the (Q, QB)
+    # plane, because a stable point lies where one curve's high output meets
+    # the end of the other's sweep and would otherwise hang on rounding.
     q, f = _extend(forward.inputs, forward.outputs)
     qb, g = _extend(reverse.inputs, reverse.outputs)
     u_forward, v_forward = _rotate(q, f, "the forward curve")
     u_reverse, v_reverse = _rotate(g, qb, "the reverse curve")
 
-    # Sample both on the union of their breakpoints
+    # Sample on shared breakpoints
     low = max(u_forward[0], u_reverse[0])
     high = min(u_forward[-1], u_reverse[-1])
     if low >= high:
@@ -179,9 +176,8 @@ def largest_square(forward, reverse):
     if runs[0][0] != -1 or runs[-1][0] != 1:
         raise SnmError(f"the curves cross {crossings} times but do not form a butterfly")
 
-    # Take the largest diagonal in the lobes next to the stable points
-    # A cell whose middle point is stable too crosses five times, with small
-    # eyes around the middle. Only the outer lobes hold the stored states.
+    # Measure the outer lobes alone, because a cell whose middle point is
+    # stable too crosses five times and has small eyes around the middle.
     q_low = float(np.max(gap[runs[1][1]])) / ROOT2
     q_high = float(np.max(-gap[runs[-2][1]])) / ROOT2
     return SquareMargins(
@@ -191,11 +187,12 @@ def largest_square(forward, reverse):
 
 def unity_gain_points(curve):
     """Return VIL and VIH at the lowest and highest slope of -1, with VOH and VOL."""
+    # Compare each slope with -1
     x, y = curve.inputs, curve.outputs
     centres = (x[:-1] + x[1:]) / 2
     excess = np.diff(y) / np.diff(x) + 1.0
 
-    # Locate each change between shallower and steeper than -1
+    # Find each slope of -1
     runs = _sign_runs(excess, SLOPE_TOUCH)
     if len(runs) < 3 or runs[0][0] != 1 or runs[-1][0] != 1:
         raise SnmError("the curve has no pair of points with a slope of -1")
@@ -205,6 +202,7 @@ def unity_gain_points(curve):
         share = excess[first] / (excess[first] - excess[second])
         points.append(centres[first] + share * (centres[second] - centres[first]))
 
+    # Keep the outermost pair
     vil, vih = points[0], points[-1]
     return UnityGain(
         vil=float(vil),
@@ -219,18 +217,13 @@ def eq2_margins(forward, reverse):
 
     This is the project's reading of Read stability and power analysis of a
     proposed novel 8 transistor static random access memory cell in 45 nm
-    technology, section 4.1. The forward curve f maps Q to QB and the reverse
-    curve g maps QB to Q, and each has VIL and VIH at its unity-gain points,
-    with VOH = f(VIL) and VOL = f(VIH). In the state with Q high and QB low,
-    NMH = VOH of g - VIH of f and NML = VIL of g - VOL of f. In the state with
-    Q low, f and g swap. A state's SNM is sqrt(NMH**2 + NML**2), and the
-    smaller state is the cell's. A negative NMH or NML would square away, so
-    it raises NegativeMarginError instead.
+    technology, section 4.1. A negative NMH or NML would square away, so it
+    raises NegativeMarginError instead.
     """
     forward_points = unity_gain_points(forward)
     reverse_points = unity_gain_points(reverse)
 
-    # Combine one state from the driving and the driven inverter
+    # Combine one stored state
     def state(driven, driving, name):
         nmh = driving.voh - driven.vih
         nml = driving.vil - driven.vol
@@ -241,6 +234,7 @@ def eq2_margins(forward, reverse):
             )
         return StateMargins(nmh=nmh, nml=nml, snm=math.hypot(nmh, nml))
 
+    # Take the smaller state
     q_high = state(forward_points, reverse_points, "Q high")
     q_low = state(reverse_points, forward_points, "Q low")
     return Eq2Margins(q_high=q_high, q_low=q_low, smallest=min(q_high.snm, q_low.snm))
@@ -264,7 +258,7 @@ def measure(folder, supply):
 
 def main():
     try:
-        # take the run folder and supply from signoff
+        # Read run folder and supply
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise SnmError("SIGNOFF_DIR is not set")
@@ -279,9 +273,10 @@ def main():
         print(f"sopwise.snm: {error}", file=sys.stderr)
         return 1
 
-    # A negative eq. (2) margin is a measured failure of the cell, not of the
-    # run: print the square and leave read_snm_eq2_mv out, so that signoff
-    # fails that row for want of a value and still judges the square.
+    # Print each figure, but leave read_snm_eq2_mv out and still exit 0 when an
+    # eq. (2) margin is negative, because that is a failure of the cell and not
+    # of the run. signoff then fails that row for want of a value and still
+    # judges the square.
     status = 0
     for figure, method in (("read_snm_mv", lambda: largest_square(forward, reverse)),
                            ("read_snm_eq2_mv", lambda: eq2_margins(forward, reverse))):

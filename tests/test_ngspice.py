@@ -1,4 +1,4 @@
-# Batch ngspice runner
+# Batch ngspice runner tests
 import pytest
 
 from sopwise.ngspice import Corner, RunError, parse_figures, run_deck

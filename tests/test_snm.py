@@ -84,6 +84,7 @@ HAND_G = ([0.0, 0.6, 1.0, SUPPLY], [1.7, 1.7, 0.1, 0.1])
 
 
 def test_hand_square():
+    print("the hand-calculated butterfly gives squares of 0.64 V and 0.44 V")
     margins = snm.largest_square(broken_line(*HAND_F), broken_line(*HAND_G))
     assert margins.q_low == pytest.approx(0.64, abs=1e-3)
     assert margins.q_high == pytest.approx(0.44, abs=1e-3)
@@ -92,6 +93,7 @@ def test_hand_square():
 
 
 def test_smaller_lobe_in_both_orders():
+    print("the smaller lobe is found in either order of the inverters")
     # Swap the inverters so the smaller lobe moves to the other state
     margins = snm.largest_square(broken_line(*HAND_G), broken_line(*HAND_F))
     assert margins.q_low == pytest.approx(0.44, abs=1e-3)
@@ -101,6 +103,7 @@ def test_smaller_lobe_in_both_orders():
 
 @pytest.mark.parametrize("side", [0.149, 0.151])
 def test_square_either_side_of_limit(side):
+    print(f"a {side * 1e3:.0f} mV square falls on its side of the specification's 150 mV limit")
     # Put both corners of each lobe on one diagonal, so both lobes are the side
     low = 0.2
     corners = ([0.0, low + side, SUPPLY - side, SUPPLY], [SUPPLY, SUPPLY, low, low])
@@ -114,6 +117,7 @@ TANH_G = (1.4, 0.2, 5.0, 0.85)
 
 
 def test_unity_gain_points():
+    print("the unity-gain points of two tanh inverters match the closed form")
     for parameters in (TANH_F, TANH_G):
         points = snm.unity_gain_points(tanh_inverter(*parameters))
         found = (points.vil, points.vih, points.voh, points.vol)
@@ -121,6 +125,9 @@ def test_unity_gain_points():
 
 
 def test_eq2_tanh():
+    print("eq. (2) of two tanh inverters matches the closed form in both orders")
+
+    # Compute both states in closed form
     vil_f, vih_f, voh_f, vol_f = tanh_unity(*TANH_F)
     vil_g, vih_g, voh_g, vol_g = tanh_unity(*TANH_G)
     q_high = math.hypot(voh_g - vih_f, vil_g - vol_f)
@@ -139,7 +146,7 @@ def test_eq2_tanh():
 
 def symmetric_eq2_inverter(target, skew=None):
     """Build a tanh inverter whose eq. (2) SNM is the target."""
-    # NMH + NML is fixed by swing and gain, NMH - NML by the middle
+    # Set NMH + NML by swing and gain, and NMH - NML by the middle
     swing, base, gain = 1.4, 0.11, 2.2
     offset = math.acosh(math.sqrt(swing * gain / 2))
     total = swing * math.tanh(offset) - 2 * offset / gain
@@ -150,6 +157,8 @@ def symmetric_eq2_inverter(target, skew=None):
 
 @pytest.mark.parametrize("target", [0.149, 0.151])
 def test_eq2_either_side_of_limit(target):
+    print(f"an eq. (2) SNM of {target * 1e3:.0f} mV falls on its side of the specification's "
+          "150 mV limit")
     parameters, _ = symmetric_eq2_inverter(target)
     vil, vih, voh, vol = tanh_unity(*parameters)
     assert math.hypot(voh - vih, vil - vol) == pytest.approx(target, abs=1e-9)
@@ -160,6 +169,8 @@ def test_eq2_either_side_of_limit(target):
 
 
 def test_eq2_negative_margin_fails():
+    print("a negative eq. (2) margin must fail")
+
     # Skew past NMH + NML, so NML goes below zero
     _, total = symmetric_eq2_inverter(0.15)
     parameters, _ = symmetric_eq2_inverter(0.15, skew=total + 0.05)
@@ -169,6 +180,7 @@ def test_eq2_negative_margin_fails():
 
 
 def test_flat_curve_fails():
+    print("a flat curve must fail both measures")
     flat = curve(GRID, np.full_like(GRID, 0.9))
     normal = broken_line(*HAND_G)
     with pytest.raises(snm.SnmError, match="not bistable"):
@@ -179,6 +191,7 @@ def test_flat_curve_fails():
 
 @pytest.mark.parametrize("name", ["low gain", "high low level"])
 def test_monostable_pair_fails(name):
+    print(f"a monostable pair must fail ({name})")
     if name == "low gain":
         forward = reverse = tanh_inverter(1.6, 0.1, 1.0, 0.9)
     else:
@@ -189,6 +202,7 @@ def test_monostable_pair_fails(name):
 
 
 def test_shallow_curve_has_no_unity_gain():
+    print("a curve shallower than -1 has no unity-gain points")
     with pytest.raises(snm.SnmError, match="slope of -1"):
         snm.unity_gain_points(tanh_inverter(1.6, 0.1, 1.0, 0.9))
 
@@ -231,6 +245,7 @@ BAD_KINDS = [
 
 @pytest.mark.parametrize("kind", BAD_KINDS)
 def test_bad_file_fails(tmp_path, kind):
+    print(f"a bad butterfly file must fail ({kind})")
     path = tmp_path / "snm_fwd.txt"
     path.write_text(bad_text(kind))
     with pytest.raises(snm.SnmError):
@@ -238,11 +253,13 @@ def test_bad_file_fails(tmp_path, kind):
 
 
 def test_missing_file_fails(tmp_path):
+    print("a missing butterfly file must fail")
     with pytest.raises(snm.SnmError, match="cannot read"):
         snm.read_transfer(tmp_path / "snm_fwd.txt", snm.Q_NODE, snm.QB_NODE)
 
 
 def test_written_file_reads_back(tmp_path):
+    print("a written wrdata file reads back")
     hand = broken_line(*HAND_F)
     path = tmp_path / "snm_fwd.txt"
     names = [snm.SWEEP_NAME, snm.Q_NODE, snm.QB_NODE]
@@ -252,9 +269,14 @@ def test_written_file_reads_back(tmp_path):
 
 
 # Regression of the committed sf case (1.62 V, -40 C)
-# It gave 336.17 mV by the largest square and 521.66 mV by eq. (2). Its curves
-# cross five times because the middle point is stable too.
+# The curves are signoff's run at sf on the extracted cell with a pull-down of
+# W 0.84 um and a pull-up of L 0.15 um, not with the committed sizes, which give
+# 348.23 mV there. A fresh run comes within 2.1 uV of them (Read SNM test
+# cases, section The sf case). They give 336.17 mV by the largest square and
+# 521.66 mV by eq. (2), and they cross five times because the middle point is
+# stable too.
 def test_sf_case():
+    print("the committed sf case gives 336.17 mV and 521.66 mV")
     forward = snm.read_transfer(CASES / "snm_sf_fwd.txt", snm.Q_NODE, snm.QB_NODE)
     reverse = snm.read_transfer(CASES / "snm_sf_rev.txt", snm.QB_NODE, snm.Q_NODE)
     margins = snm.largest_square(forward, reverse)
@@ -264,6 +286,7 @@ def test_sf_case():
 
 
 def test_command_on_sf_case(tmp_path):
+    print("the post script prints both figures of the sf case")
     copy_sf_case(tmp_path)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -272,6 +295,9 @@ def test_command_on_sf_case(tmp_path):
 
 @pytest.mark.parametrize("fault", ["garbled", "missing", "monostable", "wrong supply", "no supply"])
 def test_command_fails_without_figures(tmp_path, fault):
+    print(f"the post script must fail and print no figure ({fault})")
+
+    # Break one input
     copy_sf_case(tmp_path)
     supply = "1.62"
     if fault == "garbled":
@@ -286,6 +312,8 @@ def test_command_fails_without_figures(tmp_path, fault):
         supply = "1.8"
     elif fault == "no supply":
         supply = ""
+
+    # Expect a failure and no figure
     result = run_command(tmp_path, supply)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -293,9 +321,11 @@ def test_command_fails_without_figures(tmp_path, fault):
 
 
 # The wide-access case is the bench's own output at ff with the access devices
-# widened to 1.5 um on the schematic. Its square is below the limit and its
-# low-side unity-gain margin is negative.
+# widened to 1.5 um on the schematic, exactly as signoff's schematic run writes
+# it (Read SNM test cases, section The wide-access case). Its square is below
+# the specification's limit and its low-side unity-gain margin is negative.
 def test_negative_margin_prints_the_square_alone(tmp_path):
+    print("a negative eq. (2) margin prints the square alone and exits 0")
     shutil.copy(CASES / "snm_ff_wide_access_fwd.txt", tmp_path / snm.FORWARD_FILE)
     shutil.copy(CASES / "snm_ff_wide_access_rev.txt", tmp_path / snm.REVERSE_FILE)
     result = run_command(tmp_path, "1.98")
