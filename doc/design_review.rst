@@ -61,7 +61,7 @@ The figures in the failing cases of the first review come from the reviewers' ha
      - Parallel stages take four times longer on 2 cores than on 8, so the plan's 30 minutes on 8 cores become about 99 minutes. A pytest sizing run at every corner would take 48 minutes alone.
      - serious
      - The budget is kept in core-minutes (95 in all, about 50 minutes on 2 cores). The pytest sizing run is three trials of the cell at one corner, and the optimiser is bounded by its trial count and runs each bench only at its row's worst corners.
-     - The CI budget page records a run of .ci/run pinned to two cores with its time by stage: 106 s in all for the bit cell (run of commit ef8828e). Each later step records a new run there.
+     - The CI budget page records a run of .ci/run pinned to two cores with its time by stage: 77 s in all for the bit cell and its abutment tile (run of commit f285c26). Each later step records a new run there.
    * - R10. The pattern row passes with wrong reads
      - A March test makes 320 reads, so a floor of 128 correct bits still passes with 192 wrong reads.
      - minor
