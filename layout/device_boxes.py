@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+import block
+
 # Import the kit module from the project root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sopwise import kit  # noqa: E402
@@ -52,17 +54,10 @@ def layer_box(cell, layers):
 
 def read_cell(file, name):
     """Return the layout of a GDS file and its cell of the given name."""
-    file = pathlib.Path(file)
-    if not file.is_file():
-        raise BoxError(f"missing file {file}")
-    layout = db.Layout()
     try:
-        layout.read(str(file))
-    except RuntimeError as problem:
-        raise BoxError(f"cannot read {file}: {problem}") from None
-    if not layout.has_cell(name):
-        raise BoxError(f"{file} holds no cell {name}")
-    return layout, layout.cell(name)
+        return block.read_cell(file, name)
+    except block.LayoutError as problem:
+        raise BoxError(str(problem)) from None
 
 
 def measure(folder, role, count):

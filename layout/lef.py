@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+import block
+
 # read the kit with the tool's own module
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sopwise import kit  # noqa: E402
@@ -64,16 +66,12 @@ def rectangles(region):
 
 def abstract(gds, top, ports):
     """Return size, pins by port and obstructions by layer, all in nm."""
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise LefError(f"cannot read {gds}: {problem}") from None
-    if not layout.has_cell(top):
-        raise LefError(f"{gds} has no cell {top}")
+        layout, cell = block.read_cell(gds, top)
+    except block.LayoutError as problem:
+        raise LefError(str(problem)) from None
     if layout.dbu != kit.DBU_UM:
         raise LefError(f"{gds} has a database unit of {layout.dbu} um, not {kit.DBU_UM} um")
-    cell = layout.cell(top)
     box = cell.bbox()
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{top} does not start at the origin: {box}")
@@ -152,8 +150,6 @@ def main(argv=None):
     parser.add_argument("output")
     arguments = parser.parse_args(argv)
     try:
-        if not pathlib.Path(arguments.gds).is_file():
-            raise LefError(f"no layout at {arguments.gds}")
         ports = read_ports(arguments.netlist, arguments.top)
         box, pins, obstructions = abstract(arguments.gds, arguments.top, ports)
     except LefError as problem:

@@ -28,8 +28,7 @@ GRID = round(kit.GRID * 1000)
 TAPS = [("ptap", "ptap", "vertical"), ("ntap", "ntap", "horizontal")]
 
 
-class LayoutError(RuntimeError):
-    """A generated device is missing or not as the placement expects."""
+LayoutError = block.LayoutError
 
 
 def read_sizes(path):
@@ -60,15 +59,9 @@ class Device:
     """A generated device and its features for the placement, in nm."""
 
     def __init__(self, layout, folder, name):
-        source = db.Layout()
-        file = pathlib.Path(folder) / f"{name}.gds"
-        if not file.is_file():
-            raise LayoutError(f"missing device layout {file}; run the Magic step first")
-        source.read(str(file))
-        if not source.has_cell(name):
-            raise LayoutError(f"{file} holds no cell {name}")
+        _source, generated = block.read_cell(pathlib.Path(folder) / f"{name}.gds", name)
         self.cell = layout.create_cell(name)
-        self.cell.copy_tree(source.cell(name))
+        self.cell.copy_tree(generated)
         self.name = name
 
     def box(self, layer):
@@ -367,9 +360,7 @@ def main(argv=None):
     except (SizesError, LayoutError) as problem:
         print(f"{CELL}: {problem}", file=sys.stderr)
         return 1
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    output = block.write(layout, arguments.output)
     print(f"{CELL}: wrote {output}, {width / 1000:.3f} x {height / 1000:.3f} um "
           f"= {width * height / 1e6:.3f} um2")
     return 0

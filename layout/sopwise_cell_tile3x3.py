@@ -21,18 +21,12 @@ PIN_LAYERS = [kit.LI_PIN, kit.MET1_PIN, kit.MET2_PIN]
 ORIENTATIONS = {(0, 0): db.Trans.R0, (1, 0): db.Trans.M90, (0, 1): db.Trans.M0, (1, 1): db.Trans.R180}
 
 
-class LayoutError(RuntimeError):
-    """The cell layout is missing or not as the tile expects."""
+LayoutError = block.LayoutError
 
 
 def read_cell(layout, cell_gds):
     """Read the cell into layout and return it."""
-    if not pathlib.Path(cell_gds).is_file():
-        raise LayoutError(f"no layout at {cell_gds}")
-    layout.read(str(cell_gds))
-    if not layout.has_cell(CELL):
-        raise LayoutError(f"{cell_gds} has no cell {CELL}")
-    cell = layout.cell(CELL)
+    _layout, cell = block.read_cell(cell_gds, CELL, layout)
     box = cell.bbox()
     if box.left != 0 or box.bottom != 0:
         raise LayoutError(f"{CELL} does not start at the origin: {box}")
@@ -101,9 +95,7 @@ def main(argv=None):
     except (OSError, RuntimeError) as problem:
         print(f"{TOP}: {problem}", file=sys.stderr)
         return 1
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    output = block.write(layout, arguments.output)
     box = top.dbbox()
     print(f"{TOP}: wrote {output}, {box.width():.3f} x {box.height():.3f} um")
     return 0

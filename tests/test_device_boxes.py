@@ -58,6 +58,7 @@ def folder(tmp_path):
 
 
 def test_synthetic_sums(folder, capsys):
+    print("the sums of synthetic boxes equal the hand sums")
     transistors, taps = device_boxes.measure_all(folder)
     sums = [device_boxes.total(group, which) for group in (transistors, taps) for which in ("box", "core")]
     print("sums:", sums)
@@ -95,6 +96,7 @@ def garble(folder, role, how):
     ("implant only", "no diffusion, poly or contacts"),
 ])
 def test_broken_device_fails(folder, capsys, how, complaint):
+    print(f"a device file that is {how} must fail with '{complaint}'")
     garble(folder, "clamp", how)
     assert device_boxes.main([str(folder)]) == 1
     errors = capsys.readouterr().err.strip().splitlines()
@@ -102,11 +104,13 @@ def test_broken_device_fails(folder, capsys, how, complaint):
 
 
 def test_missing_folder_fails(tmp_path, capsys):
+    print("a missing device folder must fail")
     assert device_boxes.main([str(tmp_path / "none")]) == 1
     assert "missing device folder" in capsys.readouterr().err
 
 
 def test_placed_boxes_are_counted_once(folder, capsys):
+    print("overlapping placed boxes are counted once")
     layout = db.Layout()
     layout.dbu = kit.DBU_UM
     top = layout.create_cell(device_boxes.CELL)
@@ -124,6 +128,7 @@ def test_placed_boxes_are_counted_once(folder, capsys):
 
 
 def test_generated_nfet_diffusion_by_hand(tmp_path):
+    print("the generated 0.42/0.15 um nfet diffusion matches the hand figure")
     sizes = tmp_path / "sizes.yaml"
     sizes.write_text("cell:\n  pull_down: {w: 0.93, l: 0.15}\n  pull_up: {w: 0.42, l: 0.17}\n"
                      "  access: {w: 0.42, l: 0.15}\n  clamp: {w: 0.42, l: 0.15}\n")
