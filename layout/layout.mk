@@ -3,6 +3,7 @@
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_MAGIC ?= magic
 LAYOUT_SIZES ?= $(SIZES)
+LAYOUT_SHARED = layout/block.py $(TOOL)
 
 .PHONY: gds lef update-lef
 .PRECIOUS: build/layout/%/devices.txt build/layout/%/devices.done
@@ -12,7 +13,7 @@ gds: $(BLOCKS:%=build/gds/%.gds)
 lef: $(LEF_BLOCKS:%=build/lef/%.lef)
 
 # list the devices for Magic
-build/layout/%/devices.txt: $(LAYOUT_SIZES) layout/%.py $(TOOL)
+build/layout/%/devices.txt: $(LAYOUT_SIZES) layout/%.py $(LAYOUT_SHARED)
 	$(LAYOUT_PYTHON) layout/$*.py devices $(LAYOUT_SIZES) $@
 
 # generate the devices in Magic
@@ -27,14 +28,14 @@ build/layout/%/devices.done: build/layout/%/devices.txt layout/devices.tcl
 	touch $@
 
 # place and wire the block
-build/gds/%.gds: build/layout/%/devices.done layout/%.py $(LAYOUT_SIZES) $(TOOL)
+build/gds/%.gds: build/layout/%/devices.done layout/%.py $(LAYOUT_SIZES) $(LAYOUT_SHARED)
 	$(LAYOUT_PYTHON) layout/$*.py draw $(LAYOUT_SIZES) build/layout/$* $@ $(filter build/gds/%,$^)
 
 # draw the subcells first
 build/gds/sopwise_cell_tile3x3.gds: build/gds/sopwise_cell.gds
 
 # write the abstract with the netlist's ports
-build/lef/%.lef: build/gds/%.gds build/netlists/%.spice layout/lef.py $(TOOL)
+build/lef/%.lef: build/gds/%.gds build/netlists/%.spice layout/lef.py $(LAYOUT_SHARED)
 	$(LAYOUT_PYTHON) layout/lef.py $< build/netlists/$*.spice $* $@
 
 # copy the abstracts for commit
