@@ -92,7 +92,7 @@ def main(argv=None):
         if len(arguments.subcells) != 1:
             raise LayoutError(f"{TOP} takes the layout of {CELL} alone, not {arguments.subcells}")
         layout, top = tile(arguments.subcells[0])
-    except (OSError, RuntimeError) as problem:
+    except (OSError, RuntimeError, ValueError) as problem:
         print(f"{TOP}: {problem}", file=sys.stderr)
         return 1
     output = block.write(layout, arguments.output)
