@@ -23,6 +23,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    passives: str = "nominal"
 
 
 def corner_header(corner):
