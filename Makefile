@@ -1,6 +1,9 @@
 # sopwise build
 PYTHON ?= python3
 DESIGN ?= column16
+ROWS ?= $(patsubst column%,%,$(DESIGN))
+BIAS ?= default
+SPEC ?= specs/$(DESIGN).yaml
 SIZES ?= sizes/$(DESIGN).yaml
 BLOCKS = sopwise_cell sopwise_cell_tile3x3
 LEF_BLOCKS = sopwise_cell
@@ -12,9 +15,9 @@ kit_file = $(or $(shell $(PYTHON) -m sopwise.kit $(1)),$(error the kit has no $(
 .PHONY: all size schematics test signoff clean
 all: schematics gds lef
 
-# size the cell and confirm it on the schematic
+# size the column for its spec table and confirm it on the schematic
 size:
-	$(PYTHON) -m sopwise.cellsize --design $(DESIGN)
+	$(PYTHON) -m sopwise.cli size $(SPEC) --rows $(ROWS) --bias $(BIAS)
 
 # type out the schematics and netlist them
 schematics: $(BLOCKS:%=build/netlists/%.spice)

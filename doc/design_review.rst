@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list. The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding is therefore still open.
+This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list, and so is the sizing front end of step 2 (spec table, corner list, ngspice runner, equation sizing, bitline capacitance and rail budget). The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding is therefore still open.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ The figures in the failing cases of the first review come from the reviewers' ha
      - Every accessed cell draws rail current for the whole word-line pulse. With a small decoupling capacitor and a high tap resistance, the periodic drop at the end of a count read reaches about 0.8 V, so VCL leaves the saturated-load regime and the count levels follow the rail. A write draws more.
      - serious
      - The rail budget uses the periodic end-of-access drop for the heaviest access (a write, and a count right after a write) at every corner, for one column and for eight. Word lines are pulsed for 1 ns. VCL must stay 100 mV above the saturation edge, and the decoupling capacitor is part of the area model.
-     - Open. Step 2 adds the budget to the equation sizing. Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
+     - Partly. The sizing step (`sopwise size`) evaluates the budget at every corner for a write, a two-row count of 1 and a count of 2, for one column and for eight on one ladder. It takes each access's rail current from ngspice on the schematic cell with an ideal VCL at the default tap and the bitline load of the column, and the tap's 7 kOhm and 2 pF from the spec table, which are the plan's estimate until the ladder is built. sizes/column16.yaml stores the figures of the run it records. There the least room above the saturation edge is 341.6 mV (a write at ff, 268.1 uA and a 253.5 mV drop), against the 100 mV needed. The one-input count with the clamp row is not in the budget, because the clamp row is not built. Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
    * - R2. The count comparators have no input headroom
      - At sf, -40 C and 1.62 V the PMOS threshold is near 1.0 V while counts 1 and 2 sit near 0.53 V and 0.31 V. A PMOS input pair then has under 20 mV of overdrive at VTH1 and little or none at VTH2, so the latches decide on their offsets.
      - serious
@@ -111,7 +111,7 @@ A second review of the plan raised four cases. It gave no severities, so the one
    * - Case 3. One timing for every corner
      - The first plan let the datasheet give the word-line, SAE and CMP_EN timing at each corner. A user's timing generator cannot know the process corner, so no single usable timing was proved.
      - serious
-     - The plan now holds one timing set for all corners, with a tolerance on each edge, in one file of .param lines that every bench includes (*sopwise architecture*, section "Timing"). The specification has no row on it. Nothing that drives these inputs is built yet.
+     - The plan now holds one timing set for all corners, with a tolerance on each edge, in one file of .param lines that every bench includes (*sopwise architecture*, section "Timing"). The specification has no row on it. The spec tables (specs/column16.yaml and specs/column8.yaml) give the set, with a 50 ps tolerance on every edge, and the sizing step takes the word-line width and the cycle of its rail budget from it. No bench drives these inputs yet.
      - Open. Step 5 adds the read and write benches and step 6 the count and supply benches.
      - not built yet
      - One set of word-line, SAE, CMP_EN and PRE_B timings holds for all corners, with a tolerance on each edge. Every bench uses that set at every corner and runs each edge at both ends of its tolerance.

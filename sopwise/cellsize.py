@@ -1,16 +1,9 @@
 # First sizes of the bit cell
-import argparse
 import math
-import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-import yaml
-
 from sopwise import kit
-from sopwise.limits import LIMITS_FILE, LimitsError, binding_row, read_corners
-from sopwise.ngspice import RunError, run_deck
 from sopwise.schematic import cell_schematic, cell_symbol
 from sopwise.sizes import CELL_ROLES, SizesError, check_device
 
@@ -20,7 +13,13 @@ from sopwise.sizes import CELL_ROLES, SizesError, check_device
 READ_BUMP = 0.25
 REFERENCE_WIDTH = kit.DRAWN_WIDTH[kit.NFET][0]
 REFERENCE_LENGTH = kit.DRAWN_LENGTH[kit.NFET][0]
-SNM_FIGURES = ("read_snm_mv", "read_snm_eq2_mv")
+
+# Row pitch of the drawn cell less the widths of the four stacked devices, in
+# um. The cell's layout script stacks the clamp, access, pull-down and pull-up
+# diffusions one above the other, so the pitch grows with their widths; the
+# figure is that of the drawn cell at the sizes of sizes/column16.yaml.
+ROW_PITCH_FIXED = 3.045
+STACKED_ROLES = ("clamp", "access", "pull_down", "pull_up")
 
 OP_DECK = """* sopwise device operating points
 xn dn vdd 0 0 {nfet} W={w} L={l} nf=1
@@ -47,29 +46,15 @@ class SizingError(RuntimeError):
     """The cell could not be sized or confirmed."""
 
 
-def read_limits(path=LIMITS_FILE):
-    """Return {figure: (row, least, greatest)} of the SNM rows the sizer confirms."""
-    return {figure: binding_row(f"snm.{figure}", path) for figure in SNM_FIGURES}
-
-
-def misses(results, limits):
-    """Return (corner, figure, value, bound) for every figure outside its row's bounds."""
-    found = []
-    for corner, values in results.items():
-        for figure, (_row, least, greatest) in limits.items():
-            value = values[figure]
-            if least is not None and value < least:
-                found.append((corner, figure, value, least))
-            elif greatest is not None and value > greatest:
-                found.append((corner, figure, value, greatest))
-    return found
-
-
-def operating_point(corner, folder):
-    """Return threshold and transconductance factor of both devices at a corner."""
+def operating_point_job(corner, folder):
+    """Return the run_deck job of the devices' operating points at a corner."""
     deck = OP_DECK.format(nfet=kit.model_name(kit.NFET), pfet=kit.model_name(kit.PFET),
                           w=REFERENCE_WIDTH, l=REFERENCE_LENGTH)
-    figures = run_deck(deck, folder, corner, expect=("vthn", "gmn", "vthp", "gmp"))
+    return {"deck_text": deck, "folder": folder, "corner": corner, "expect": ("vthn", "gmn", "vthp", "gmp")}
+
+
+def operating_point_figures(corner, figures):
+    """Return threshold and transconductance factor of both devices from the run's figures."""
     aspect = REFERENCE_WIDTH / REFERENCE_LENGTH
     vthn, vthp = figures["vthn"], abs(figures["vthp"])
 
@@ -137,6 +122,11 @@ def equation_sizes(points):
     return sizes, beta, ratio
 
 
+def row_pitch(sizes):
+    """Return the estimated row pitch of the drawn cell in um."""
+    return round(ROW_PITCH_FIXED + sum(sizes[role][0] for role in STACKED_ROLES), 3)
+
+
 def netlist_cell(sizes, folder):
     """Type out and netlist the cell schematic; return the netlist path."""
     folder = Path(folder)
@@ -158,94 +148,3 @@ def netlist_cell(sizes, folder):
     return netlist
 
 
-def confirm(sizes, corners, folder, bench="benches/snm.spice"):
-    """Run the SNM bench on the schematic at every corner; return figures."""
-    netlist = netlist_cell(sizes, Path(folder) / "schematic")
-    deck = Path(bench).read_text()
-    results = {}
-    for corner in corners:
-        print(f"cellsize: SNM bench at {corner.name}", flush=True)
-        results[corner.name] = run_deck(deck, Path(folder) / f"snm_{corner.name}", corner,
-                                        includes=[netlist], expect=SNM_FIGURES,
-                                        post=f"{sys.executable} -m sopwise.snm")
-    return results
-
-
-def worst(results, figure):
-    """Return (value, corner) of the least value of a figure."""
-    corner = min(results, key=lambda name: results[name][figure])
-    return results[corner][figure], corner
-
-
-def sizes_document(design, sizes, points, beta, ratio, results, limits, command):
-    """Return the text of a confirmed sizes file."""
-    data = {
-        "design": design,
-        "command": command,
-        "cell": {role: {"w": w, "l": l} for role, (w, l) in sizes.items()},
-        "equations": {
-            "read_bump_of_vthn": READ_BUMP,
-            "beta_ratio_least": round(beta, 3),
-            "pull_up_ratio_largest": round(ratio, 3),
-            "corners": {name: {key: float(f"{value:.6g}") for key, value in p.items()} for name, p in points.items()},
-        },
-        "confirmed": {},
-    }
-    for figure, (_row, least, greatest) in limits.items():
-        value, corner = worst(results, figure)
-        entry = {"worst": round(value, 1), "corner": corner}
-        if least is not None:
-            entry["limit_min"] = least
-        if greatest is not None:
-            entry["limit_max"] = greatest
-        data["confirmed"][figure] = entry
-    header = "# Generated by sopwise.cellsize; do not edit by hand.\n"
-    return header + yaml.safe_dump(data, sort_keys=False)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Size the bit cell and confirm its read SNM.")
-    parser.add_argument("--design", default="column16")
-    parser.add_argument("--out", default=None, help="sizes file to write (default sizes/<design>.yaml)")
-    parser.add_argument("--work", default="build/size")
-    parser.add_argument("--limits", default=LIMITS_FILE, help="the specification's limits file")
-    args = parser.parse_args(argv)
-    out = Path(args.out or f"sizes/{args.design}.yaml")
-    work = Path(args.work)
-    if work.exists():
-        shutil.rmtree(work)
-    try:
-        corners = read_corners(args.limits)
-        limits = read_limits(args.limits)
-        points = {}
-        for corner in corners:
-            print(f"cellsize: operating points at {corner.name}", flush=True)
-            point = operating_point(corner, work / f"op_{corner.name}")
-            points[corner.name] = dict(point, vdd=corner.vdd)
-        sizes, beta, ratio = equation_sizes(points)
-        print(f"cellsize: beta ratio {beta:.3f} or more, pull-up ratio {ratio:.3f} or less", flush=True)
-        for role, (w, l) in sizes.items():
-            print(f"cellsize: {role} W={w:g} L={l:g}", flush=True)
-        results = confirm(sizes, corners, work)
-    except (RunError, SizingError, LimitsError, OSError, kit.KitError) as error:
-        print(f"cellsize: {error}; nothing written", file=sys.stderr)
-        return 1
-    failing = misses(results, limits)
-    for corner, values in results.items():
-        print(f"cellsize: {corner} read_snm_mv={values['read_snm_mv']:.1f} "
-              f"read_snm_eq2_mv={values['read_snm_eq2_mv']:.1f}", flush=True)
-    if failing:
-        for corner, figure, value, bound in failing:
-            side = "short of" if value < bound else "over"
-            print(f"cellsize: {figure} at {corner} is {value:.1f} mV, {abs(bound - value):.1f} mV "
-                  f"{side} the specification's {bound:g} mV; nothing written", file=sys.stderr)
-        return 1
-    command = "python3 -m sopwise.cellsize --design " + args.design
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizes_document(args.design, sizes, points, beta, ratio, results, limits, command))
-    print(f"cellsize: wrote {out}", flush=True)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

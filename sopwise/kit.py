@@ -23,6 +23,17 @@ XSCHEM_RC = "libs.tech/xschem/xschemrc"
 XSCHEM_SYMBOLS = {NFET: "sky130_fd_pr/nfet_01v8.sym", PFET: "sky130_fd_pr/pfet_01v8.sym"}
 MAGIC_RC = "libs.tech/magic/{kit}.magicrc"
 
+# Passive corners of the combined library: the nominal files of a section and
+# the files that replace them
+PASSIVE_FILES = {
+    side: (("parameters_res_nom", f"parameters_res_{side}"), ("parameters_cap_nom", f"parameters_cap_{side}"),
+           ("res_typical__cap_typical", f"res_{side}__cap_{side}"))
+    for side in ("high", "low")
+}
+
+# ngspice start-up lines the kit's models need
+NGSPICE_INIT = ("set ngbehavior=hsa",)
+
 # Magic generators and layers
 # Every device is one finger with no guard ring and no metal of its own,
 # because the layout scripts draw all wiring.
@@ -90,6 +101,23 @@ NWELL_ENCLOSURE = 180
 NDIFF_TO_NWELL = 340
 IMPLANT_ENCLOSURE = 125
 
+# Metal1 parasitics, in aF/um2 and aF/um
+# Magic couples two parallel edges by sidewall * length / (space + offset).
+MET1_AREA_CAPACITANCE = 25.78  # the kit's Magic technology file, extraction style ngspice(), defaultareacap
+MET1_PERIMETER_CAPACITANCE = 40.57  # the kit's Magic technology file, extraction style ngspice(), defaultperimeter
+MET1_SIDEWALL_CAPACITANCE = 44.0  # the kit's Magic technology file, extraction style ngspice(), defaultsidewall
+MET1_SIDEWALL_OFFSET = 0.25  # um, the kit's Magic technology file, extraction style ngspice(), defaultsidewall
+
+# Fringe shielding of Magic's extractor
+# A neighbour at space s leaves 2/pi * atan(this * areacap * s) of an edge's
+# fringe on the substrate. The factor is FRINGE_MULT of Magic's own
+# extract/ExtTech.c, not a value of the technology file.
+MAGIC_FRINGE_SHIELD = 0.02
+
+# Bitline track and its shield space, in nm
+BITLINE_WIDTH = M1_WIDTH
+BITLINE_SHIELD_SPACE = M1_SPACE
+
 # Single-contact tap of the Magic step, in um
 # The diffusion extends 0.13 um past the contact along the long side only:
 # 0.12 um is the least enclosure, and 0.13 um meets the least tap area.
@@ -124,6 +152,57 @@ def kit_file(relative):
     if not path.is_file():
         raise KitError(f"the kit has no file {path}")
     return path
+
+
+def lib_sections(path=None):
+    """Return the section names of the combined model library, in file order.
+
+    Only a .lib line with one name, outside a section, opens a section. A .lib
+    line with a file and a section is a call.
+    """
+    # Read the library
+    path = kit_file(CORNERS_FILE) if path is None else Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read the model library {path}: {error}") from error
+
+    # Pair each .lib with its .endl
+    sections = []
+    open_name, open_line = None, 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        # Drop an inline comment
+        words = line.split()
+        for index, word in enumerate(words):
+            if word.startswith(("$", ";")):
+                words = words[:index]
+                break
+        keyword = words[0].lower() if words else ""
+
+        # Open, close or pass over
+        if keyword == ".lib" and len(words) == 1:
+            raise KitError(f"{path}:{number}: .lib with no name")
+        if keyword == ".lib" and len(words) == 2:
+            if open_name is not None:
+                raise KitError(f"{path}:{number}: section {words[1]} opens inside section "
+                               f"{open_name} of line {open_line}, which has no .endl")
+            if words[1] in sections:
+                raise KitError(f"{path}:{number}: section {words[1]} is defined twice")
+            open_name, open_line = words[1], number
+        elif keyword == ".endl":
+            if open_name is None:
+                raise KitError(f"{path}:{number}: .endl with no open section")
+            if len(words) > 1 and words[1] != open_name:
+                raise KitError(f"{path}:{number}: .endl {words[1]} closes section {open_name}")
+            sections.append(open_name)
+            open_name = None
+
+    # Refuse a cut or empty library
+    if open_name is not None:
+        raise KitError(f"{path}:{open_line}: section {open_name} has no .endl, so the file is cut short")
+    if not sections:
+        raise KitError(f"{path} defines no .lib section")
+    return tuple(sections)
 
 
 def model_name(device):

@@ -3,14 +3,28 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from sopwise import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
-ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "singular matrix")
-STEP_LIMIT = 2_000_000
+FAILED_MEASURE = re.compile(r"^\s*(\S+)\s*=\s*failed\b|\bmeas(ure)?\b.*\bfailed!?", re.IGNORECASE)
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"no such command|unable to open|could not find|undefined parameter|"
+    r"iteration limit reached|too (few|many) parameters|solution failed|could not be simulated",
+    re.IGNORECASE)
+
+# Bound every run by iteration counts, never by seconds: itl1 and itl2 are the
+# Newton iterations of an operating point and of each DC sweep point, itl4 those
+# of each transient time point, and gmin and source stepping take at most the
+# given number of steps before the run fails.
+ITERATION_LIMITS = {"itl1": 2000, "itl2": 2000, "itl4": 100, "gminsteps": 10, "srcsteps": 10}
+
+# Start-up lines of every run, the kit's compatibility mode among them
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set numdgt=10") + kit.NGSPICE_INIT
 
 
 class RunError(RuntimeError):
@@ -26,21 +40,55 @@ class Corner:
     passives: str = "nominal"
 
 
+def model_lines(corner):
+    """Return the deck lines that load the kit's models at a corner."""
+    library = kit.kit_file(kit.CORNERS_FILE)
+    if corner.passives == "nominal":
+        return [f".lib {library} {corner.process}"]
+    if corner.passives not in kit.PASSIVE_FILES:
+        raise RunError(f"corner {corner.name}: passives {corner.passives!r} is not one of "
+                       f"nominal, {', '.join(kit.PASSIVE_FILES)}")
+
+    # Write the section out with the passive corner swapped in, because the
+    # kit's library pairs its passive corners with typical devices only.
+    text = library.read_text()
+    match = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\b", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise RunError(f"corner {corner.name}: {library} has no section {corner.process}")
+    lines = []
+    swapped = False
+    for line in match.group(1).splitlines():
+        for nominal, other in kit.PASSIVE_FILES[corner.passives]:
+            if nominal in line:
+                line = line.replace(nominal, other)
+                swapped = True
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines.append(f".include {library.parent / words[1].strip(chr(34) + chr(39))}")
+        elif words and words[0].lower() == ".lib":
+            raise RunError(f"corner {corner.name}: section {corner.process} calls another section, "
+                           "which the runner cannot swap passives in")
+        elif words and words[0].startswith("."):
+            lines.append(line)
+    if not swapped:
+        raise RunError(f"corner {corner.name}: section {corner.process} names no nominal passive file to swap")
+    return lines
+
+
 def corner_header(corner):
     """Return deck lines that load the models and set the corner."""
-    models = kit.kit_file(kit.CORNERS_FILE)
-    return (
-        f".lib {models} {corner.process}\n"
-        f".temp {corner.temp:g}\n"
-        f".param vdd={corner.vdd:g}\n"
-        f".options itl1={STEP_LIMIT // 1000} itl2={STEP_LIMIT // 1000} itl4=100\n"
-    )
+    limits = " ".join(f"{name}={value}" for name, value in ITERATION_LIMITS.items())
+    lines = model_lines(corner) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".options {limits}"]
+    return "\n".join(lines) + "\n"
 
 
 def parse_figures(text):
-    """Return {name: value} from "name = value" lines; raise on a garbled value."""
+    """Return {name: value} from "name = value" lines; raise on a garbled or failed value."""
     figures = {}
     for line in text.splitlines():
+        failed = FAILED_MEASURE.search(line)
+        if failed:
+            raise RunError(f"a measure failed: {line.strip()!r}")
         match = FIGURE.match(line)
         if not match:
             continue
@@ -55,17 +103,23 @@ def parse_figures(text):
     return figures
 
 
+def error_lines(text):
+    """Return the log lines that make a run worthless."""
+    return [line.strip() for line in text.splitlines()
+            if ERROR_LINE.search(line) and not line.strip().lower().startswith("warning")]
+
+
 def run_deck(deck_text, folder, corner, includes=(), expect=(), post=None):
     """Run one deck at one corner in folder and return its figures and those of post.
 
     post is a shell command, run from the current folder with SIGNOFF_DIR set to
-    the run folder.
+    the run folder. A run that prints no figure at all fails.
     """
     # Pin ngspice to one thread
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
 
     # Insert the corner header after the title
     lines = deck_text.splitlines()
@@ -84,11 +138,13 @@ def run_deck(deck_text, folder, corner, includes=(), expect=(), post=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode}; see {log}")
-    for line in text.splitlines():
-        lower = line.lower()
-        if any(word in lower for word in ERROR_WORDS) and not lower.startswith("warning"):
-            raise RunError(f"ngspice reported {line.strip()!r}; see {log}")
-    figures = parse_figures(text)
+    found = error_lines(text)
+    if found:
+        raise RunError(f"ngspice reported {found[0]!r}; see {log}")
+    try:
+        figures = parse_figures(text)
+    except RunError as error:
+        raise RunError(f"{error}; see {log}") from error
 
     # Add the figures of the post command
     if post:
@@ -101,10 +157,40 @@ def run_deck(deck_text, folder, corner, includes=(), expect=(), post=None):
                                     env=post_environment, check=False)
         if result.returncode != 0:
             raise RunError(f"post script failed with exit {result.returncode}; see {post_log}")
-        figures.update(parse_figures(post_log.read_text(errors="replace")))
+        try:
+            figures.update(parse_figures(post_log.read_text(errors="replace")))
+        except RunError as error:
+            raise RunError(f"{error}; see {post_log}") from error
 
-    # Require every expected figure
+    # Require a figure, and every expected one
+    if not figures:
+        raise RunError(f"the run printed no figure; see {log}")
     missing = [name for name in expect if name not in figures]
     if missing:
         raise RunError(f"no figure {', '.join(missing)} was printed; see {log}")
     return figures
+
+
+def workers():
+    """Return the number of runs to start at once, one a core this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_decks(jobs, count=None):
+    """Run several decks at once, each in its own folder; return their figures in job order.
+
+    jobs is a list of keyword dicts for run_deck. Every job runs to its end,
+    and the first failure in job order is raised.
+    """
+    folders = [Path(job["folder"]).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise RunError("two runs were given the same folder")
+    with ThreadPoolExecutor(max_workers=count or workers()) as pool:
+        futures = [pool.submit(run_deck, **job) for job in jobs]
+    results = []
+    for future in futures:
+        error = future.exception()
+        if error:
+            raise error
+        results.append(future.result())
+    return results

@@ -1,7 +1,7 @@
 # Cell sizing equations against hand calculations
 import pytest
 
-from sopwise.cellsize import SizingError, beta_ratio, equation_sizes, misses, pull_up_ratio
+from sopwise.cellsize import ROW_PITCH_FIXED, SizingError, beta_ratio, equation_sizes, pull_up_ratio, row_pitch
 
 
 def test_beta_ratio_hand_value():
@@ -69,85 +69,20 @@ def test_pull_down_never_below_least_width():
     assert sizes["pull_down"][0] == pytest.approx(0.42)
 
 
-def fake_sizing(monkeypatch, figures):
-    """Stand in for the simulations of cellsize.main at two corners."""
-    from sopwise import cellsize
-    from sopwise.ngspice import Corner
-    corners = [Corner("tt", "tt", 1.8, 27), Corner("sf", "sf", 1.62, -40)]
-    point = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
-    monkeypatch.setattr(cellsize, "read_corners", lambda path: corners)
-    monkeypatch.setattr(cellsize, "operating_point", lambda corner, folder: dict(point))
-    monkeypatch.setattr(cellsize, "confirm", lambda sizes, corners, folder: figures)
-    return cellsize
+def test_row_pitch_matches_the_drawn_cell():
+    print("the row pitch estimate at the committed sizes is the height of the committed abstract")
+    from pathlib import Path
+    from sopwise.sizes import read_cell_sizes
+    sizes = read_cell_sizes("sizes/column16.yaml")
+    size_line = next(line for line in Path("lef/sopwise_cell.lef").read_text().splitlines()
+                     if line.strip().startswith("SIZE "))
+    height = float(size_line.split()[3])
+    assert row_pitch(sizes) == pytest.approx(height, abs=1e-6)
 
 
-def limits_file(path, least):
-    """Write a limits file whose two SNM rows have the same least value."""
-    rows = [f'[[spec]]\nname = "{name}"\nfigure = "snm.{figure}"\nmin = {least}\n'
-            for name, figure in (("read_snm", "read_snm_mv"), ("read_snm_eq2", "read_snm_eq2_mv"))]
-    path.write_text("\n".join(rows))
-    return path
-
-
-def run_sizing(cellsize, tmp_path, least=150):
-    out = tmp_path / "sizes.yaml"
-    limits = limits_file(tmp_path / "limits.toml", least)
-    status = cellsize.main(["--out", str(out), "--work", str(tmp_path / "work"), "--limits", str(limits)])
-    return status, out
-
-
-def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
-    print("a read SNM below its limit at one corner leaves the sizes file unwritten")
-    cellsize = fake_sizing(monkeypatch, {
-        "tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0},
-        "sf": {"read_snm_mv": 149.9, "read_snm_eq2_mv": 500.0},
-    })
-    status, out = run_sizing(cellsize, tmp_path)
-    assert status == 1
-    assert not out.exists()
-    assert "read_snm_mv at sf is 149.9 mV, 0.1 mV short" in capsys.readouterr().err
-
-
-def test_met_rows_write_the_worst_corner(tmp_path, monkeypatch):
-    print("rows met just above the limit write the sizes with the worst corner of each")
-    import yaml
-    cellsize = fake_sizing(monkeypatch, {
-        "tt": {"read_snm_mv": 150.1, "read_snm_eq2_mv": 400.0},
-        "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 150.2},
-    })
-    status, out = run_sizing(cellsize, tmp_path)
-    assert status == 0
-    data = yaml.safe_load(out.read_text())
-    assert data["confirmed"]["read_snm_mv"] == {"worst": 150.1, "corner": "tt", "limit_min": 150.0}
-    assert data["confirmed"]["read_snm_eq2_mv"] == {"worst": 150.2, "corner": "sf", "limit_min": 150.0}
-
-
-@pytest.mark.parametrize("value, status", [(199.9, 1), (200.1, 0)])
-def test_limit_comes_from_the_limits_file(tmp_path, monkeypatch, value, status):
-    print(f"with the limits file at 200 mV, {value} mV gives exit {status}")
-    cellsize = fake_sizing(monkeypatch, {
-        "tt": {"read_snm_mv": value, "read_snm_eq2_mv": 400.0},
-        "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0},
-    })
-    assert run_sizing(cellsize, tmp_path, least=200)[0] == status
-
-
-def test_missing_limits_row_writes_nothing(tmp_path, monkeypatch, capsys):
-    print("a limits file without the SNM rows leaves the sizes file unwritten")
-    cellsize = fake_sizing(monkeypatch, {"tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0}})
-    limits = tmp_path / "limits.toml"
-    limits.write_text('kind = "analog"\n')
-    out = tmp_path / "sizes.yaml"
-    assert cellsize.main(["--out", str(out), "--work", str(tmp_path / "work"), "--limits", str(limits)]) == 1
-    assert not out.exists()
-    assert "0 binding rows on snm.read_snm_mv" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
-def test_misses_checks_both_bounds(order):
-    print(f"a least and a greatest bound are both held, corners in the order {order}")
-    limits = {"read_snm_mv": ("read_snm", 150.0, None), "read_snm_eq2_mv": ("read_snm_eq2", None, 600.0)}
-    values = {"tt": {"read_snm_mv": 149.0, "read_snm_eq2_mv": 500.0},
-              "sf": {"read_snm_mv": 151.0, "read_snm_eq2_mv": 600.5}}
-    found = misses({name: values[name] for name in order}, limits)
-    assert sorted(found) == [("sf", "read_snm_eq2_mv", 600.5, 600.0), ("tt", "read_snm_mv", 149.0, 150.0)]
+def test_row_pitch_grows_with_the_stacked_widths():
+    print("a 0.1 um wider pull-down adds 0.1 um to the row pitch")
+    sizes = {"clamp": (0.42, 0.15), "access": (0.42, 0.15), "pull_down": (1.0, 0.15), "pull_up": (0.42, 0.17)}
+    assert row_pitch(sizes) == pytest.approx(ROW_PITCH_FIXED + 2.26)
+    wider = dict(sizes, pull_down=(1.1, 0.15))
+    assert row_pitch(wider) - row_pitch(sizes) == pytest.approx(0.1)

@@ -1,9 +1,10 @@
 # Batch ngspice runner tests
 import pytest
 
-from sopwise.ngspice import Corner, RunError, parse_figures, run_deck
+from sopwise.ngspice import Corner, RunError, corner_header, parse_figures, run_deck, run_decks
 
 TT = Corner("tt", "tt", 1.8, 27)
+SS_HIGH = Corner("ss", "ss", 1.62, 125, "high")
 
 DIVIDER = """* divider
 vdd top 0 {vdd}
@@ -55,3 +56,82 @@ def test_non_finite_figure_fails():
     print("a nan figure must fail")
     with pytest.raises(RunError, match="not finite"):
         parse_figures("snm = nan\n")
+
+
+NO_SOLUTION = """* a source that asks for v(x) = v(x) + 1
+b1 x 0 v=v(x)+1
+r1 x 0 1k
+.control
+op
+let level = v(x)
+echo "level_v = $&level"
+.endc
+.end
+"""
+
+
+def test_deck_that_fails_to_converge_fails(tmp_path):
+    print("an operating point with no solution must fail and keep its log")
+    with pytest.raises(RunError) as error:
+        run_deck(NO_SOLUTION, tmp_path / "run", TT, expect=("level_v",))
+    assert "run.log" in str(error.value)
+    assert (tmp_path / "run" / "run.log").is_file()
+
+
+def test_failed_measure_fails(tmp_path):
+    print("a measure that ngspice marks as failed must fail")
+    deck = DIVIDER.replace('echo "mid_v = $&half"', 'echo "mid_v = $&half"\necho "rise_ps = failed"')
+    with pytest.raises(RunError, match="measure failed"):
+        run_deck(deck, tmp_path / "run", TT)
+
+
+def test_silent_deck_fails(tmp_path):
+    print("a run that prints no figure fails even where none is expected")
+    deck = DIVIDER.replace('echo "mid_v = $&half"', "")
+    with pytest.raises(RunError, match="printed no figure"):
+        run_deck(deck, tmp_path / "run", TT)
+
+
+def test_passive_corner_swaps_files():
+    print("a corner with high passives loads the high resistor and capacitor files")
+    header = corner_header(SS_HIGH)
+    assert "parameters_res_high.spice" in header and "parameters_cap_high.spice" in header
+    assert "parameters_fet_ss.spice" in header
+    assert "_nom.spice" not in header and "res_typical" not in header
+    assert ".lib " not in header
+
+
+def test_passive_corner_runs(tmp_path):
+    print("the divider runs at ss with high passives")
+    figures = run_deck(DIVIDER, tmp_path / "run", SS_HIGH, expect=("mid_v",))
+    assert figures["mid_v"] == pytest.approx(1.215, rel=1e-6)
+
+
+def test_unknown_passives_fail():
+    print("a passive corner the kit lacks must fail")
+    with pytest.raises(RunError, match="passives"):
+        corner_header(Corner("tt", "tt", 1.8, 27, "nokit"))
+
+
+def test_runs_keep_job_order(tmp_path):
+    print("two runs at once return their figures in job order, each in its own folder")
+    jobs = [{"deck_text": DIVIDER.replace("3k", resistor), "folder": tmp_path / name, "corner": TT,
+             "expect": ("mid_v",)} for name, resistor in (("a", "1k"), ("b", "3k"))]
+    first, second = run_decks(jobs, count=2)
+    assert first["mid_v"] == pytest.approx(0.9, rel=1e-6)
+    assert second["mid_v"] == pytest.approx(1.35, rel=1e-6)
+
+
+def test_failed_job_fails_the_set(tmp_path):
+    print("one failing run among several fails the set")
+    jobs = [{"deck_text": DIVIDER, "folder": tmp_path / "good", "corner": TT, "expect": ("mid_v",)},
+            {"deck_text": NO_SOLUTION, "folder": tmp_path / "bad", "corner": TT, "expect": ("level_v",)}]
+    with pytest.raises(RunError):
+        run_decks(jobs, count=2)
+
+
+def test_shared_folder_is_refused(tmp_path):
+    print("two runs in one folder are refused")
+    jobs = [{"deck_text": DIVIDER, "folder": tmp_path / "same", "corner": TT}] * 2
+    with pytest.raises(RunError, match="same folder"):
+        run_decks(jobs)

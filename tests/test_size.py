@@ -1,0 +1,199 @@
+# Column sizing front end tests
+from pathlib import Path
+
+import pytest
+import yaml
+
+from sopwise import rail, size
+from sopwise.spec import read_spec
+
+TABLE = Path("specs/column16.yaml")
+CASES = Path("tests/cases")
+POINT = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
+BITLINE_ROW = {"device_ff": 0.5, "wire_ff": 1.0, "row_ff": 1.5, "column_ff": 24.0}
+RAIL_FIGURES = {"rail_current": 150e-6, "clamp_vth": 0.8, "bitline_low": 0.3}
+
+
+def table(tmp_path, limits=None, corners=("tt", "sf")):
+    """Write a copy of the default table with two corners and changed row limits."""
+    data = yaml.safe_load(TABLE.read_text())
+    data["corners"] = [corner for corner in data["corners"] if corner["name"] in corners]
+    for row in data["specs"]:
+        if row.get("corners"):
+            row["corners"] = [name for name in row["corners"] if name in corners]
+        for (name, key), value in (limits or {}).items():
+            if row["name"] == name:
+                row[key] = value
+    path = tmp_path / "table.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def fake_runs(monkeypatch, snm):
+    """Stand in for every simulation of the sizing step; snm is {corner: figures}."""
+    calls = []
+
+    def run_decks(jobs, count=None):
+        calls.append(len(jobs))
+        found = []
+        for job in jobs:
+            folder = Path(job["folder"]).name
+            kind, corner = folder.split("_", 1)[0], folder.rsplit("_", 1)[1]
+            found.append(dict(snm[corner]) if kind == "snm" else dict(RAIL_FIGURES))
+        return found
+
+    monkeypatch.setattr(size, "operating_points",
+                        lambda corners, work: {c.name: dict(POINT, vdd=c.vdd) for c in corners})
+    monkeypatch.setattr(size.cellsize, "netlist_cell", lambda sizes, folder: Path(folder) / "cell.spice")
+    monkeypatch.setattr(size, "bitline_figures",
+                        lambda spec, corners, netlist, work, pitch: {c.name: dict(BITLINE_ROW) for c in corners})
+    monkeypatch.setattr(size, "run_decks", run_decks)
+    return calls
+
+
+def run_size(tmp_path, spec, rows=16, bias="default"):
+    out = tmp_path / "sizes" / "column16.yaml"
+    status = size.main([str(spec), "--rows", str(rows), "--bias", bias, "--out", str(out),
+                        "--work", str(tmp_path / "work")])
+    return status, out
+
+
+def test_unmet_row_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a read SNM below its limit at one corner leaves the sizes file unwritten")
+    spec = table(tmp_path)
+    fake_runs(monkeypatch, {"tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0},
+                            "sf": {"read_snm_mv": 149.9, "read_snm_eq2_mv": 500.0}})
+    status, out = run_size(tmp_path, spec)
+    assert status == 1
+    assert not out.exists()
+    assert "read_snm (snm.read_snm_mv) at sf is 149.9 mV, 0.1 mV short of the table's 150 mV" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_met_rows_record_the_worst_corner(tmp_path, monkeypatch, order):
+    print(f"rows met just above the limit record the worst corner of each, corners in the order {order}")
+    spec = table(tmp_path, corners=order)
+    data = yaml.safe_load(spec.read_text())
+    data["corners"].sort(key=lambda corner: order.index(corner["name"]))
+    spec.write_text(yaml.safe_dump(data, sort_keys=False))
+    fake_runs(monkeypatch, {"tt": {"read_snm_mv": 150.1, "read_snm_eq2_mv": 400.0},
+                            "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 150.2}})
+    status, out = run_size(tmp_path, spec)
+    assert status == 0
+    written = yaml.safe_load(out.read_text())
+    assert written["confirmed"]["read_snm"] == {"figure": "snm.read_snm_mv", "worst": 150.1, "corner": "tt",
+                                                "limit_min": 150.0}
+    assert written["confirmed"]["read_snm_eq2"] == {"figure": "snm.read_snm_eq2_mv", "worst": 150.2,
+                                                    "corner": "sf", "limit_min": 150.0}
+    assert written["command"] == f"sopwise size {spec} --rows 16 --bias default"
+    assert written["bias"] == {"name": "default", "vcl_tap": 0.9}
+
+
+@pytest.mark.parametrize("value, status", [(199.9, 1), (200.1, 0)])
+def test_limit_comes_from_the_table(tmp_path, monkeypatch, value, status):
+    print(f"with the table's read_snm at 200 mV, {value} mV gives exit {status}")
+    spec = table(tmp_path, {("read_snm", "min"): "200 mV"})
+    fake_runs(monkeypatch, {"tt": {"read_snm_mv": value, "read_snm_eq2_mv": 400.0},
+                            "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0}})
+    assert run_size(tmp_path, spec)[0] == status
+
+
+@pytest.mark.parametrize("value, status", [(600.1, 1), (599.9, 0)])
+def test_greatest_bound_is_held(tmp_path, monkeypatch, value, status):
+    print(f"with a greatest bound of 600 mV on read_snm_eq2, {value} mV gives exit {status}")
+    spec = table(tmp_path, {("read_snm_eq2", "max"): "600 mV"})
+    fake_runs(monkeypatch, {"tt": {"read_snm_mv": 300.0, "read_snm_eq2_mv": value},
+                            "sf": {"read_snm_mv": 300.0, "read_snm_eq2_mv": 400.0}})
+    assert run_size(tmp_path, spec)[0] == status
+
+
+BAD_TABLES = sorted(CASES.glob("spec_*.yaml"))
+
+
+@pytest.mark.parametrize("case", BAD_TABLES, ids=[path.stem for path in BAD_TABLES])
+def test_bad_table_writes_nothing(tmp_path, monkeypatch, capsys, case):
+    print(f"{case.name} stops the tool before any run and writes nothing")
+    calls = fake_runs(monkeypatch, {})
+    status, out = run_size(tmp_path, case)
+    error = capsys.readouterr().err
+    assert status == 2
+    assert not out.parent.exists()
+    assert not (tmp_path / "work").exists()
+    assert calls == []
+    assert error.startswith(f"size: {case}: ") and error.rstrip().endswith("nothing written")
+    assert len(error.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--bias", "nobias"], "bias nobias"),
+    (["--rows", "8"], "--rows 8"),
+])
+def test_bad_choice_writes_nothing(tmp_path, monkeypatch, capsys, words, message):
+    print(f"{' '.join(words)} on the 16-row table stops the tool and writes nothing")
+    calls = fake_runs(monkeypatch, {})
+    rows = int(words[1]) if words[0] == "--rows" else 16
+    bias = words[1] if words[0] == "--bias" else "default"
+    status, out = run_size(tmp_path, TABLE, rows=rows, bias=bias)
+    assert status == 2
+    assert not out.parent.exists()
+    assert calls == []
+    assert message in capsys.readouterr().err
+
+
+def test_waiting_rows_are_listed():
+    print("binding rows no built block measures are listed apart from those confirmed")
+    spec = read_spec(TABLE)
+    measured, waiting = size.confirmed_rows(spec)
+    assert [row.name for row in measured] == ["read_snm", "read_snm_eq2"]
+    assert "tc" in [row.name for row in waiting]
+    assert "read_snm_flip" not in [row.name for row in measured + waiting]
+
+
+def test_periodic_drop_hand_value():
+    print("rail drop of the plan's estimate: 140 uA, 7 kOhm, 2 pF, 1 ns in 10 ns")
+    # tau = 14 ns: 140e-6 * 7e3 * (1 - exp(-1/14)) / (1 - exp(-10/14))
+    #            = 0.98 * 0.068937 / 0.510458 = 0.13235 V
+    assert rail.periodic_drop(140e-6, 7e3, 2e-12, 1e-9, 10e-9) == pytest.approx(0.13235, rel=1e-4)
+    # the finding's case: tau = 10 ns and a 2 ns pulse give 0.287 I R
+    assert rail.periodic_drop(1.0, 20e3, 0.5e-12, 2e-9, 10e-9) / 20e3 == pytest.approx(0.2868, rel=1e-3)
+
+
+def test_eight_columns_keep_the_drop():
+    print("eight columns on eight times the capacitance and an eighth of the resistance drop alike")
+    one = rail.periodic_drop(140e-6, 7e3, 2e-12, 1e-9, 10e-9)
+    eight = rail.periodic_drop(8 * 140e-6, 7e3 / 8, 16e-12, 1e-9, 10e-9)
+    assert eight == pytest.approx(one, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [("write", "count2"), ("count2", "write")])
+def test_least_room_is_kept(order):
+    print(f"the access of least room is reported, accesses in the order {order}")
+    rows = [{"columns": 1, "access": name, "room_mv": {"write": 90.0, "count2": 300.0}[name]} for name in order]
+    assert rail.heaviest(rows)["access"] == "write"
+
+
+@pytest.mark.parametrize("vth, meets", [(0.2990, True), (0.2988, False)])
+def test_budget_room_just_past_the_edge(vth, meets):
+    print(f"clamp threshold {vth} V: VCL at the end against the saturation edge plus 100 mV")
+    from types import SimpleNamespace
+    from sopwise.ngspice import Corner
+    corner = Corner("tt", "tt", 1.8, 27)
+    # 20 uA drops 20e-6 * 7e3 * 0.135050 = 18.91 mV, so VCL ends at 1.62 - 0.01891 = 1.60109 V
+    # against an edge of 1.8 - vth: 100 mV of room needs vth of 0.29891 V or more
+    currents = {"tt": {"write": rail.Access("write", 20e-6, vth, 0.0)}}
+    rows = rail.budget([corner], currents, 0.9, SimpleNamespace(thevenin=7e3, decoupling=2e-12), 1e-9, 10e-9,
+                       columns=(1,))
+    assert rows[0]["meets"] is meets
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_misses_hold_both_bounds(order):
+    print(f"a least and a greatest bound are both held, corners in the order {order}")
+    from sopwise.spec import Row
+    rows = [Row("read_snm", "snm.read_snm_mv", 150.0, None, "mV", False, None, None, None),
+            Row("read_snm_eq2", "snm.read_snm_eq2_mv", None, 600.0, "mV", False, None, None, None)]
+    values = {"tt": {"read_snm_mv": 149.0, "read_snm_eq2_mv": 500.0},
+              "sf": {"read_snm_mv": 151.0, "read_snm_eq2_mv": 600.5}}
+    found = size.misses(rows, {name: values[name] for name in order})
+    assert sorted((row.name, corner, value, bound) for row, corner, value, bound in found) == [
+        ("read_snm", "tt", 149.0, 150.0), ("read_snm_eq2", "sf", 600.5, 600.0)]

@@ -2,7 +2,7 @@
 
 sopwise sizes, simulates and draws a compute-in-memory SRAM column on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and res_xhigh_po). The column is built on a reduced-swing 8T cell: a 6T core plus two NMOS clamps that tie BL and BLB to a clamp rail VCL while the row's word line is on. A latch sense amplifier reads one row, and two comparators turn two-row AND counts of 0, 1 and 2 into a thermometer code.
 
-This release holds the bit cell, sopwise_cell, from first sizes to a signed-off layout. The rest of the column is listed in signoff/pending until it is built.
+This release holds the sizing front end, which reads a spec table and confirms the cell's sizes in batch ngspice, and the bit cell, sopwise_cell, from those sizes to a signed-off layout. The rest of the column is listed in signoff/pending until it is built.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ pip install -e ".[test]" && make size all && signoff run signoff/sopwise.toml
 make test
 ```
 
-The first command sizes the cell for the specification in signoff/sopwise.limits.toml, confirms it in batch ngspice, draws the schematics and layouts and signs them off. The second runs the tests, which print their progress. `.ci/run` runs both, after installing the Debian and Python packages it uses, and fails if the build changes any committed file in sizes/, xschem/ or lef/.
+The first command sizes the 16-row column for its spec table, specs/column16.yaml, confirms the sizes in batch ngspice, draws the schematics and layouts and signs them off. The second runs the tests, which print their progress. `.ci/run` runs both, after installing the Debian and Python packages it uses. It sizes both example columns, and it fails if the sizing or the build changes any committed file in sizes/, xschem/ or lef/.
 
 ## Sign-off
 
@@ -34,13 +34,11 @@ The cell's devices are two pull-down and two access nfets, two pull-up pfets and
 
 | Step | Command | Output |
 |---|---|---|
-| Size | `make size` | sizes/column16.yaml, written only after batch ngspice meets read_snm and read_snm_eq2 at every corner on the schematic |
+| Size | `sopwise size specs/column16.yaml --rows 16 --bias default` (or `make size`, `make size DESIGN=column8`) | sizes/column16.yaml, written only after batch ngspice meets every row that the built blocks measure at every corner of the table, on the schematic |
 | Draw schematics | `make schematics` | xschem/BLOCK.sch and .sym for every block, typed out from the sizes by `python3 -m sopwise.schematic`, netlisted by xschem into build/netlists |
 | Draw layout | `make gds` | build/gds/BLOCK.gds, devices from Magic's device generators placed and wired by a klayout.db script |
 | Abstract | `make lef` | build/lef/sopwise_cell.lef, compared by signoff with the committed lef/sopwise_cell.lef; `make update-lef` copies it there after a size change |
 | Sign off | `signoff run signoff/sopwise.toml` | DRC, LVS and extraction of the cell and of its abutment tile, and the benches on the extracted cell at every corner |
-
-The sizing step takes the threshold and transconductance of both device types from ngspice operating points at each corner, sizes the pull-down from the square-law read condition and the pull-up from the write condition, and then runs benches/snm.spice on the schematic. It reads the corners and the limits of the rows it confirms from the limits file, and it refuses a size that the layout cannot draw. The sizes file records the equation figures, the worst corner of each confirmed row and the command that made it.
 
 The blocks are these:
 
@@ -52,6 +50,104 @@ The blocks are these:
 To add a block, give it a schematic generator in sopwise/schematic.py (an entry of BLOCKS) and a layout script layout/BLOCK.py with the two commands `devices SIZES LIST` and `draw SIZES DEVICES OUTPUT [SUBCELLS]`, then add its name to BLOCKS in the Makefile. A block built from other blocks names their netlists and layouts as prerequisites in the Makefile and in layout/layout.mk. The LEF takes its ports from the block's .subckt and PININFO lines in the schematic netlist.
 
 Kit names, GDS layers, drawing rules, the drawable device sizes and kit file paths live in sopwise/kit.py alone. `python3 -m sopwise.kit xschemrc` (or `magicrc`, `corners`) prints the path of a kit file for the Makefiles.
+
+## Sizing
+
+`sopwise size` turns a spec table into confirmed sizes:
+
+```
+sopwise size specs/column16.yaml --rows 16 --bias default
+```
+
+The table is read first, and a bad table, a `--rows` that differs from the table's row count or a bias that the table does not list stops the tool with one message before any simulation runs. The step then runs these stages, printing its progress:
+
+1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, sizes the pull-down from the square-law read condition (beta ratio) and the pull-up from the write condition (pull-up ratio) at the worst corner of each, and refuses a size that the layout cannot draw.
+2. It types out and netlists the cell schematic at those sizes.
+3. It measures the capacitance that one row puts on a bitline, from the device models by an AC run on one cell with its word line off, and adds a wire estimate for a met1 bitline of the row pitch between two grounded met1 neighbours at the least space. The wire estimate uses the met1 coefficients of the kit's Magic technology file, and the row pitch comes from a model of the drawn cell whose device widths stack up its height.
+4. It runs benches/snm.spice on the schematic at every corner, and the rail-current runs of the rail budget.
+5. It writes sizes/DESIGN.yaml only if every row that the built blocks measure holds at every corner. Otherwise it names each missed row, its corner and the distance to its limit, and writes nothing.
+
+Only read_snm and read_snm_eq2 are measured by the blocks built so far. The tool lists the other binding rows of the table as not measured yet. Stretch rows and mismatch rows are not confirmed by the sizing step.
+
+The sizes file records the sizes, the bias, the equation figures of every corner, the bitline capacitance of a row and of the column at every corner, the rail budget, the worst corner and figure of each confirmed row, and the command that made it.
+
+### Rail budget
+
+Every accessed row draws current from VCL for the whole word-line pulse. The sizing step takes that current from a transient run on the schematic cell at every corner with VCL held by an ideal source at the bias's tap (a stand-in for the ladder) and the column's bitline load. The accesses are a write (the clamp on the bitline that the write driver holds at 0 V, with the driver stood in for by an ideal source), a two-row count of 1 and a count of 2. It then takes the periodic drop at the end of each access,
+
+ΔV = I × R_th × (1 − e^(−t_WL/τ)) / (1 − e^(−T/τ)), with τ = R_th × C_dec,
+
+from the table's tap resistance and decoupling capacitance, word-line width and cycle. It does so for one column and for eight columns on one ladder with eight times the capacitance and an eighth of the resistance. VCL at the end of each access must stay 100 mV above the clamp's saturation edge, VDD less the clamp threshold at the access's own bias. The step prints the room at every corner and stores it, and it does not stop on it.
+
+### Runs
+
+Every simulation goes through one runner (sopwise/ngspice.py). It runs ngspice in batch mode with one thread in a folder of its own, with the kit's compatibility mode set, and runs as many at once as the process has cores. Each run is bounded by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), never by seconds. A run fails, with its log kept in build/size/DESIGN, where ngspice exits with an error or prints an error line, a measure fails, a figure line holds no number, or an expected figure is not printed. A corner with high or low passives loads its section of the kit's library with the resistor and capacitor files of that passive corner.
+
+## The spec table
+
+The spec table is a YAML file that gives the column's name and row count, the corners, the named biases, the timing, the rail's tap and every row that the column must meet. specs/column16.yaml and specs/column8.yaml are the tables of the 16-row and 8-row columns. Both hold the corners, rows and goals of signoff/sopwise.limits.toml, and a test fails when either drifts from that file. Start from one of them when you write your own table.
+
+| Field | Contents |
+|---|---|
+| design | design name, which also names the sizes file (sizes/column16.yaml) |
+| rows | row count of the column, 8 or 16 |
+| corners | list of corners, each with name, process, vdd, temp and passives (nominal, high or low) |
+| biases | named VCL taps, each with vcl_tap as a ratio of VDD strictly between 0 and 1, one of them named default |
+| timing | cycle, and the edges word_line, pre_b, sae and cmp_en, each with rise, fall and tolerance from the start of the cycle |
+| rail | thevenin and decoupling of one column's VCL tap |
+| specs | list of rows, each with name, figure, min or max or both, and optionally stretch, samples, corners, statistic (sigma or mean) and about |
+| goals | list of limits on expressions over the rows, each with figure, value and min or max |
+
+A corner's process must be a section of the kit's model library, libs.tech/combined/sky130.lib.spice, whose section names the tool reads from the file itself. Every binding row must hold at the default bias. Every other bias is to be characterised and reported, and the triode bias of the example tables is not characterised yet (it is listed in signoff/pending). Precharge ends at the rise of PRE_B.
+
+A quantity is written as a number, a space and a unit (1.62 V), and units are case-sensitive.
+
+| Quantity | Fields | Units |
+|---|---|---|
+| voltage | vdd | V, mV |
+| temperature | temp | C |
+| time | cycle, rise, fall, tolerance | s, ns, ps |
+| resistance | thevenin | Ohm, kOhm, MOhm |
+| capacitance | decoupling | F, pF, fF |
+
+A row's limits take the unit that the end of its figure's name gives: _mv a voltage, _ps a time, _pct a percentage (%), _um2 an area (um2), _pa a current (pA, nA, uA) and _fj an energy (fJ, pJ). Every other figure, the row count, the taps, the sample counts and the limits of goals take a plain number.
+
+The reader stops at the first fault and gives one message that starts with the file's path and names the field, counting list entries from 0:
+
+```
+specs/x.yaml: corners[1].vdd: "1.8" is not a voltage (give it as a number and V or mV, such as 1.62 V)
+```
+
+A table is refused for a missing, unknown or repeated field, a value of the wrong type or unit, a process that the kit's library lacks, a corner or row name given twice, a row that names a corner the table lacks, a row count other than 8 or 16, a tap outside 0 to 1 or no default bias, an edge that rises before the cycle starts, falls before it rises or after the cycle ends, a row without a limit or with its least above its greatest, a statistic without samples, a goal that does not parse or names a missing row, or a file that is missing or not YAML. The cases in tests/cases/spec_*.yaml hold one fault each.
+
+These lines come from specs/column16.yaml:
+
+```yaml
+design: column16   # names sizes/column16.yaml
+rows: 16           # 8 or 16
+
+corners:
+  - {name: ss, process: ss, vdd: 1.62 V, temp: 125 C, passives: high}
+
+biases:
+  default: {vcl_tap: 0.9}   # saturated-load regime
+  triode: {vcl_tap: 0.5}    # clamps in triode, characterised only
+
+timing:
+  cycle: 10 ns
+  word_line: {rise: 1.00 ns, fall: 2.00 ns, tolerance: 50 ps}
+
+specs:
+  - {name: tc, figure: write.tc_ps, max: 500 ps}
+  - {name: sense_offset, figure: offset.offset_mv, samples: 30, corners: [tt, ss, ff, sf, fs], statistic: sigma, max: 10 mV, stretch: true}
+
+goals:
+  - {figure: sense_margin, value: "spec.bl_diff / (abs(spec.sense_offset_mean) + 6 * spec.sense_offset)", min: 1}
+```
+
+The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
+
+The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where a tap near 0.9 VDD leaves more room above the saturation edge than one near 0.8 VDD (*sopwise architecture*, section "Rail budget"). The tap resistance and capacitance are the plan's estimate for one column until the ladder is built. The timing set is the datasheet timing that the column's benches will use, and no bench uses it yet.
 
 ## Layout
 

@@ -1,6 +1,10 @@
-# Read SNM test cases
+# Test cases
 
-The files here are butterfly curves of sopwise_cell from the read SNM testbench, as ngspice's wrdata writes them. Each case is a pair of files. The forward file holds QB against a forced Q and the reverse file holds Q against a forced QB. The tests of the SNM measures read them as measured curves and assert the figures that the post script prints from them.
+The spec_*.yaml files are spec tables that each break the format in one way, named in their first comment line. The spec reader's tests and the sizing step's tests give each of them to the tool, which must stop with one message that names the field and write nothing.
+
+## Read SNM cases
+
+The snm_*.txt files are butterfly curves of sopwise_cell from the read SNM testbench, as ngspice's wrdata writes them. Each case is a pair of files. The forward file holds QB against a forced Q and the reverse file holds Q against a forced QB. The tests of the SNM measures read them as measured curves and assert the figures that the post script prints from them.
 
 ## Origin of each file
 
@@ -39,7 +43,7 @@ The runs below were tried at sf. In the runner column, signoff is `signoff sim s
 | extracted | pull-down W 0.84 um, pull-up L 0.15 um | signoff | 336.17 | 521.66 | 2.1e-6 |
 | extracted | pull-down W 0.84 um, pull-up L 0.15 um | run_deck | 336.18 | 521.65 | 5.5e-4 |
 
-The 344.9 mV of the sizes file is the run_deck figure on the schematic, and the 348.23 mV of the sign-off run is the signoff figure on the extracted cell. The two runners differ on the same netlist because the .spiceinit of signoff sets `ngbehavior=hsa` and that of run_deck does not. With `set ngbehavior=hsa` added to its .spiceinit, run_deck's deck also comes within 2.1e-6 V of the sf case.
+The run_deck rows of this table were run before run_deck set `ngbehavior=hsa` in its .spiceinit. The two runners differed on the same netlist because the .spiceinit of signoff sets it and that of run_deck did not, and with it added run_deck's deck also came within 2.1e-6 V of the sf case. run_deck now sets it, and the sizing run recorded in sizes/column16.yaml gives 344.81 mV and 539.40 mV on the schematic at sf, the figures of signoff. The 348.23 mV of the sign-off run is the signoff figure on the extracted cell.
 
 ## The wide-access case
 
