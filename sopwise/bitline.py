@@ -113,11 +113,6 @@ def row_figures(device, height_um):
     return {"device_ff": device, "wire_ff": wire, "total_ff": device + wire}
 
 
-def per_row(netlist, corner, folder, height_um):
-    """Return the device, wire and total bitline capacitance of one row in fF."""
-    return row_figures(device_capacitance(netlist, corner, folder), height_um)
-
-
 def per_row_all(netlist, corners, work, height_um):
     """Return {corner: capacitances of one row in fF}, one run a corner at once."""
     folders = [Path(work) / f"bitline_{corner.name}" for corner in corners]

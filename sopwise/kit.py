@@ -155,7 +155,12 @@ def kit_file(relative):
 
 
 def lib_sections(path=None):
-    """Return the section names of the combined model library, in file order.
+    """Return the section names of the combined model library, in file order."""
+    return tuple(read_library(path))
+
+
+def read_library(path=None):
+    """Return {section: its lines} of the combined model library, in file order.
 
     Only a .lib line with one name, outside a section, opens a section. A .lib
     line with a file and a section is a call.
@@ -168,7 +173,8 @@ def lib_sections(path=None):
         raise KitError(f"cannot read the model library {path}: {error}") from error
 
     # Pair each .lib with its .endl
-    sections = []
+    sections = {}
+    body = []
     open_name, open_line = None, 0
     for number, line in enumerate(text.splitlines(), start=1):
         # Drop an inline comment
@@ -188,21 +194,23 @@ def lib_sections(path=None):
                                f"{open_name} of line {open_line}, which has no .endl")
             if words[1] in sections:
                 raise KitError(f"{path}:{number}: section {words[1]} is defined twice")
-            open_name, open_line = words[1], number
+            open_name, open_line, body = words[1], number, []
         elif keyword == ".endl":
             if open_name is None:
                 raise KitError(f"{path}:{number}: .endl with no open section")
             if len(words) > 1 and words[1] != open_name:
                 raise KitError(f"{path}:{number}: .endl {words[1]} closes section {open_name}")
-            sections.append(open_name)
+            sections[open_name] = body
             open_name = None
+        elif open_name is not None:
+            body.append(line)
 
     # Refuse a cut or empty library
     if open_name is not None:
         raise KitError(f"{path}:{open_line}: section {open_name} has no .endl, so the file is cut short")
     if not sections:
         raise KitError(f"{path} defines no .lib section")
-    return tuple(sections)
+    return sections
 
 
 def model_name(device):

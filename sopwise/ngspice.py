@@ -51,13 +51,12 @@ def model_lines(corner):
 
     # Write the section out with the passive corner swapped in, because the
     # kit's library pairs its passive corners with typical devices only.
-    text = library.read_text()
-    match = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\b", text, re.MULTILINE | re.DOTALL)
-    if not match:
+    sections = kit.read_library(library)
+    if corner.process not in sections:
         raise RunError(f"corner {corner.name}: {library} has no section {corner.process}")
     lines = []
     swapped = False
-    for line in match.group(1).splitlines():
+    for line in sections[corner.process]:
         for nominal, other in kit.PASSIVE_FILES[corner.passives]:
             if nominal in line:
                 line = line.replace(nominal, other)

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sopwise import kit
+from sopwise.ngspice import RunError
 
 # Room that VCL must keep above the clamp's saturation edge at the end of an access
 SATURATION_ROOM = 0.1
@@ -28,7 +29,6 @@ vcl vcl 0 {{{tap}*supply}}
 
 * Pulse the accessed word lines
 vwl wl 0 pulse(0 {{supply}} {start} {edge} {edge} {flat} 1)
-vwloff wloff 0 0
 {cells}
 {bitlines}
 .control
@@ -113,13 +113,18 @@ def rail_results(corners, figures):
     """Return {corner: {access: Access}} from the figures of rail_jobs, in their order."""
     figures = list(figures)
     if len(figures) != len(corners) * len(ACCESSES):
-        raise ValueError(f"{len(figures)} rail runs for {len(corners)} corners of {len(ACCESSES)} accesses")
+        raise RunError(f"{len(figures)} rail runs for {len(corners)} corners of {len(ACCESSES)} accesses")
     found = {}
     runs = iter(figures)
     for corner in corners:
         found[corner.name] = {}
         for access in ACCESSES:
             values = next(runs)
+
+            # refuse a rail that takes no current, which would only widen the room
+            if values["rail_current"] <= 0:
+                raise RunError(f"the {access} run at {corner.name} drew {values['rail_current']:g} A "
+                               "from VCL, not a current out of the rail")
             found[corner.name][access] = Access(access, values["rail_current"], values["clamp_vth"],
                                                 values["bitline_low"])
     return found
@@ -146,6 +151,7 @@ def budget(corners, currents, tap, rail, width, cycle, columns=(1, 8)):
                     "drop_mv": round(drop * 1e3, 1),
                     "vcl_end_v": round(rail_end, 4),
                     "saturation_edge_v": round(edge, 4),
+                    "bitline_end_v": round(access.bitline_low, 4),
                     "room_mv": round(room * 1e3, 1),
                     "meets": bool(room >= SATURATION_ROOM),
                 })
@@ -161,7 +167,8 @@ def budget_table(rows):
     for row in rows:
         entry = table.setdefault(row["corner"], {}).setdefault(row["access"], {})
         if row["columns"] == 1:
-            entry.update({key: row[key] for key in ("current_ua", "drop_mv", "vcl_end_v", "saturation_edge_v")})
+            entry.update({key: row[key] for key in ("current_ua", "bitline_end_v", "drop_mv", "vcl_end_v",
+                                                    "saturation_edge_v")})
         else:
             entry[f"drop_{row['columns']}_columns_mv"] = row["drop_mv"]
         entry["room_mv"] = min(entry.get("room_mv", row["room_mv"]), row["room_mv"])

@@ -128,10 +128,9 @@ def test_wire_hand_value():
     assert bitline.wire_capacitance(20.0) == pytest.approx(2 * bitline.wire_capacitance(10.0))
 
 
-def test_per_row_adds_device_and_wire(monkeypatch, typical):
+def test_row_adds_device_and_wire():
     print("per row: 0.556 fF of devices and 5.235 um of wire, in fF")
-    monkeypatch.setattr(bitline, "device_capacitance", lambda netlist, corner, folder: 0.556e-15)
-    row = bitline.per_row("cell.spice", typical, "run", 5.235)
+    row = bitline.row_figures(0.556e-15, 5.235)
     # 5.235 um * 232.9724 aF/um = 1219.61 aF
     assert row["device_ff"] == pytest.approx(0.556)
     assert row["wire_ff"] == pytest.approx(1.21961, rel=1e-5)

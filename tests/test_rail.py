@@ -59,5 +59,14 @@ def test_missing_cell_fails(tmp_path):
 
 def test_results_need_every_run():
     print("a short list of rail figures must fail")
-    with pytest.raises(ValueError, match="rail runs"):
+    with pytest.raises(RunError, match="rail runs"):
         rail.rail_results([TT], [{"rail_current": 1e-4, "clamp_vth": 0.8, "bitline_low": 0.3}])
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-4])
+def test_rail_that_takes_no_current_fails(current):
+    print(f"a rail current of {current} A, as a flipped sign would give, must fail")
+    runs = [{"rail_current": 1e-4, "clamp_vth": 0.8, "bitline_low": 0.3} for _ in rail.ACCESSES]
+    runs[1]["rail_current"] = current
+    with pytest.raises(RunError, match="not a current out of the rail"):
+        rail.rail_results([TT], runs)
