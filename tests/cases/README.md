@@ -43,7 +43,7 @@ The runs below were tried at sf. In the runner column, signoff is `signoff sim s
 | extracted | pull-down W 0.84 um, pull-up L 0.15 um | signoff | 336.17 | 521.66 | 2.1e-6 |
 | extracted | pull-down W 0.84 um, pull-up L 0.15 um | run_deck | 336.18 | 521.65 | 5.5e-4 |
 
-The run_deck rows of this table were run before run_deck set `ngbehavior=hsa` in its .spiceinit. The two runners differed on the same netlist because the .spiceinit of signoff sets it and that of run_deck did not, and with it added run_deck's deck also came within 2.1e-6 V of the sf case. run_deck now sets it, and the sizing run recorded in sizes/column16.yaml gives 344.81 mV and 539.40 mV on the schematic at sf, the figures of signoff. The 348.23 mV of the sign-off run is the signoff figure on the extracted cell.
+The run_deck rows of this table were run before run_deck set `ngbehavior=hsa` in its .spiceinit. The two runners differed on the same netlist because the .spiceinit of signoff sets it and that of run_deck did not, and with it added run_deck's deck also came within 2.1e-6 V of the sf case. run_deck now sets it, and the sizing run whose command sizes/column16.yaml records gives 344.81 mV and 539.40 mV on the schematic at sf (its post.log in build/size/column16/snm_sf, rounded to 344.8 mV and 539.4 mV in the sizes file), the figures of signoff. The 348.23 mV of the sign-off run is the signoff figure on the extracted cell.
 
 ## The wide-access case
 
