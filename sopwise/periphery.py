@@ -89,8 +89,11 @@ def snap_up(value):
 
 
 def precharge_window(timing):
-    """Return the time in s that PRE_B is low in each cycle."""
-    return timing.cycle - (timing.pre_b.fall - timing.pre_b.rise)
+    """Return the time in s that PRE_B is low in each cycle.
+
+    Both PRE_B edges sit at the ends of their tolerance that shorten it.
+    """
+    return timing.cycle - (timing.pre_b.fall - timing.pre_b.rise) - 2 * timing.pre_b.tolerance
 
 
 def precharge_sizes(points, column_farads, timing):

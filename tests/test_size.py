@@ -10,7 +10,11 @@ from sopwise.spec import read_spec
 TABLE = Path("specs/column16.yaml")
 CASES = Path("tests/cases")
 POINT = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
-BITLINE_ROW = {"device_ff": 0.5, "wire_ff": 1.0, "row_ff": 1.5, "column_ff": 24.0}
+BITLINE_ROW = {"device_ff": 0.5, "wire_ff": 1.0, "total_ff": 1.5}
+LOAD_FIGURES = {f"{side}_{block}_f": 1e-15 for block in ("precharge", "write", "sense") for side in ("bl", "blb")}
+COLUMN_FIGURES = {"held_bl_v": 0.06, "held_blb_v": 0.06, "step_bl_v": -0.04, "step_blb_v": -0.04,
+                  "stored_bl_v": 0.0, "stored_blb_v": 1.8, "restore_written_bl_s": 1.0e-9,
+                  "restore_written_blb_s": 1.0e-9, "restore_bl_s": 1.0e-9, "restore_blb_s": 1.0e-9}
 RAIL_FIGURES = {"rail_current": 150e-6, "clamp_vth": 0.8, "bitline_low": 0.3}
 WRITE_FIGURES = {"write_level": {"write_level_v": 0.06, "write_q_v": 0.0}, "write_trip": {"write_trip_v": 0.5}}
 
@@ -30,11 +34,12 @@ def table(tmp_path, limits=None, corners=("tt", "sf")):
     return path
 
 
-def fake_runs(monkeypatch, snm, offset=None, write=None):
+def fake_runs(monkeypatch, snm, offset=None, write=None, column=None):
     """Stand in for every simulation of the sizing step.
 
-    snm and offset are {corner: figures}; offset defaults to 0 mV and write
-    to a written cell with 440 mV of margin at every corner.
+    snm and offset are {corner: figures}; offset defaults to 0 mV, write
+    to a written cell with 440 mV of margin at every corner, and column to
+    restores of 1 ns after a write step to -40 mV.
     """
     calls = []
 
@@ -49,6 +54,11 @@ def fake_runs(monkeypatch, snm, offset=None, write=None):
                 found.append(dict((offset or {}).get(corner, {"offset_mv": 0.0})))
             elif kind in WRITE_FIGURES:
                 found.append(dict(((write or {}).get(corner) or WRITE_FIGURES)[kind]))
+            elif kind == "load":
+                found.append(dict(LOAD_FIGURES))
+            elif kind == "column":
+                attempt = Path(job["folder"]).parent.name
+                found.append(dict(COLUMN_FIGURES, **(column or {}).get((attempt, corner), {})))
             else:
                 found.append(dict(RAIL_FIGURES))
         return found
@@ -59,8 +69,8 @@ def fake_runs(monkeypatch, snm, offset=None, write=None):
     monkeypatch.setattr(size.periphery, "netlists",
                         lambda sizes, cell_netlist, work: {name: Path(work) / f"{name}.spice"
                                                    for name in ("precharge", "write", "sense", "cell")})
-    monkeypatch.setattr(size, "bitline_figures",
-                        lambda spec, corners, netlist, work, pitch: {c.name: dict(BITLINE_ROW) for c in corners})
+    monkeypatch.setattr(size, "row_loads",
+                        lambda corners, netlist, work, pitch: {c.name: dict(BITLINE_ROW) for c in corners})
     monkeypatch.setattr(size, "run_decks", run_decks)
     return calls
 
@@ -254,3 +264,51 @@ def test_a_losing_write_driver_writes_nothing(tmp_path, monkeypatch, capsys, cas
     assert status == 1
     assert not out.exists()
     assert "write_margin (write driver margin against the clamps) at sf" in capsys.readouterr().err
+
+
+def restore_everywhere(seconds, corner="sf"):
+    """Return column figures with every restore at one corner taking seconds, at every attempt."""
+    names = ("restore_bl_s", "restore_blb_s", "restore_written_bl_s", "restore_written_blb_s")
+    return {(f"column_{attempt}", corner): {name: seconds for name in names}
+            for attempt in range(1, size.PRECHARGE_ATTEMPTS + 1)}
+
+
+def test_restore_just_past_its_time_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a restore 0.1 ps slower than a quarter of the 6.7 ns PRE_B window at sf leaves the sizes file unwritten")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    fake_runs(monkeypatch, snm, column=restore_everywhere(1675.1e-12))
+    status, out = run_size(tmp_path, spec)
+    assert status == 1
+    assert not out.exists()
+    assert ("precharge_restore (precharge restore time of both bitlines) at sf is 1675.1 ps, 0.1 ps over "
+            "the sizing's 1675 ps") in capsys.readouterr().err
+
+
+def test_restore_just_within_its_time_is_written(tmp_path, monkeypatch):
+    print("a restore 0.1 ps faster than its time at sf is written with the sizes it was confirmed on")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    fake_runs(monkeypatch, snm, column=restore_everywhere(1674.9e-12))
+    status, out = run_size(tmp_path, spec)
+    assert status == 0
+    written = yaml.safe_load(out.read_text())
+    restore = written["precharge_restore"]["corners"]["sf"]
+    assert (restore["slowest_ps"], restore["target_ps"], restore["meets"]) == (1674.9, 1675.0, True)
+    assert written["precharge"]["load"] == written["precharge"]["equaliser"]
+
+
+@pytest.mark.parametrize("slow", ["restore_bl_s", "restore_written_blb_s"])
+def test_slow_restore_grows_the_precharge(tmp_path, monkeypatch, slow):
+    print(f"{slow} of 2 ns at sf in the first attempt grows the load by 2 / 1.675 and 5 %, then it meets")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    fake_runs(monkeypatch, snm, column={("column_1", "sf"): {slow: 2.0e-9}})
+    status, out = run_size(tmp_path, spec)
+    assert status == 0
+    written = yaml.safe_load(out.read_text())
+    first = written["periphery_equations"]["precharge"]
+    assert first["attempts"] == 2
+    assert written["precharge_restore"]["attempts"] == 2
+    # the equation's load at the fake figures is the least width, 0.42 um: 0.42 * 2000 / 1675 * 1.05 = 0.5266
+    assert written["precharge"]["load"] == {"w": 0.53, "l": 0.15}
