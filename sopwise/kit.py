@@ -10,6 +10,13 @@ PFET = "pfet_01v8"
 MODEL_PREFIX = "sky130_fd_pr__"
 RESISTOR = "res_xhigh_po"
 
+# Supply range of the 1.8 V devices, in V: the rating plus and minus 10 %
+# Both ends are rounded to 1 uV, so that a table's 1.62 V and 1.98 V compare
+# equal to them rather than a float's width outside.
+RATED_SUPPLY = 1.8
+SUPPLY_TOLERANCE = 0.10
+SUPPLY_RANGE = tuple(round(RATED_SUPPLY * (1 + side * SUPPLY_TOLERANCE), 6) for side in (-1, 1))
+
 # Drawable single-finger sizes in um, shared by the sizer and the layout
 # The upper ends are those of the cell's layout script, which draws every
 # device as one finger of the kit's generator.

@@ -299,8 +299,10 @@ def read_corners(path, value, sections):
 
         # Supply, temperature and passives
         vdd = quantity(path, f"{field}.vdd", entry["vdd"], VOLTAGE, "V")
-        if vdd <= 0:
-            fail(path, f"{field}.vdd", f"{shown(entry['vdd'])} is not above 0 V")
+        least, greatest = kit.SUPPLY_RANGE
+        if not least <= vdd <= greatest:
+            fail(path, f"{field}.vdd", f"{shown(entry['vdd'])} is outside the range of the kit's "
+                                       f"{kit.RATED_SUPPLY:g} V devices (give {least:g} V to {greatest:g} V)")
         temp = quantity(path, f"{field}.temp", entry["temp"], TEMPERATURE, "C")
         passives = entry["passives"]
         if passives not in PASSIVES:
@@ -321,7 +323,7 @@ def read_biases(path, value):
         entry = mapping(path, field, entry, BIAS_FIELDS, "a bias")
         tap = plain(path, f"{field}.vcl_tap", entry["vcl_tap"])
         if not 0 < tap < 1:
-            fail(path, f"{field}.vcl_tap", f"{shown(entry['vcl_tap'])} is not between 0 and 1 "
+            fail(path, f"{field}.vcl_tap", f"{shown(entry['vcl_tap'])} is not strictly between 0 and 1 "
                                            f"(give the tap as a ratio of VDD, such as 0.9)")
         biases[bias_name] = Bias(bias_name, tap)
 

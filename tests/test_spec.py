@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sopwise import kit
+from sopwise import kit, size
 from sopwise.ngspice import Corner
 from sopwise.spec import Bias, Goal, Row, SpecError, choose, read_spec
 
@@ -31,8 +31,15 @@ BAD_TABLES = {
     "spec_snm_in_ps.yaml": 'specs[0].min: "150 ps" is not a voltage for snm.read_snm_mv (give it as a '
                            'number and V or mV, such as 1.62 V)',
     "spec_twelve_rows.yaml": "rows: 12 is not a row count of the column (give 8 or 16)",
-    "spec_tap_above_one.yaml": "biases.triode.vcl_tap: 1.2 is not between 0 and 1 (give the tap as a "
-                               "ratio of VDD, such as 0.9)",
+    "spec_tap_above_one.yaml": "biases.triode.vcl_tap: 1.2 is not strictly between 0 and 1 (give the tap "
+                               "as a ratio of VDD, such as 0.9)",
+    "spec_tap_zero.yaml": "biases.triode.vcl_tap: 0 is not strictly between 0 and 1 (give the tap as a "
+                          "ratio of VDD, such as 0.9)",
+    "spec_tap_one.yaml": "biases.default.vcl_tap: 1 is not strictly between 0 and 1 (give the tap as a "
+                         "ratio of VDD, such as 0.9)",
+    "spec_vdd_in_mv.yaml": 'corners[0].vdd: "1.80 mV" is outside the range of the kit\'s 1.8 V devices '
+                           '(give 1.62 V to 1.98 V)',
+    "spec_row_min_above_max.yaml": 'specs[0].max: "100 mV" is below the min of "150 mV"',
     "spec_unknown_field.yaml": "supply: unknown field (the table takes design, rows, corners, biases, "
                                "timing, rail, specs and goals)",
     "spec_duplicate_corner.yaml": "corners[1].name: tt is given twice (first as corners[0].name)",
@@ -157,6 +164,58 @@ def test_bad_table_fails(name):
     path = CASES / name
     print(f"{name} must fail naming its field")
     assert message(path, read_spec) == f"{path}: {BAD_TABLES[name]}"
+
+
+def supply_table(tmp_path, vdd):
+    """Write a copy of the 16-row table whose tt corner runs at vdd."""
+    text = (ROOT / "specs" / "column16.yaml").read_text()
+    old = "{name: tt, process: tt, vdd: 1.80 V,"
+    assert old in text
+    path = tmp_path / "supply.yaml"
+    path.write_text(text.replace(old, f"{{name: tt, process: tt, vdd: {vdd},", 1))
+    return path
+
+
+def test_supply_range_is_the_rating_plus_and_minus_ten_percent():
+    print("the kit's 1.8 V devices take 1.62 V to 1.98 V")
+    assert kit.SUPPLY_RANGE == (1.62, 1.98)
+
+
+@pytest.mark.parametrize("vdd, volts", [("1.62 V", 1.62), ("1.98 V", 1.98), ("1620 mV", 1.62)])
+def test_supply_at_either_end_is_read(tmp_path, vdd, volts):
+    print(f"a tt supply of {vdd}, inside the devices' range, is read as {volts} V")
+    spec = read_spec(supply_table(tmp_path, vdd))
+    assert spec.corners[0].vdd * 1e3 == pytest.approx(volts * 1e3, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd", ["1.619 V", "1.981 V", "1.80 mV"])
+def test_supply_outside_the_range_fails(tmp_path, vdd):
+    print(f"a tt supply of {vdd}, outside the devices' range, fails naming the range")
+    path = supply_table(tmp_path, vdd)
+    assert message(path, read_spec) == (f'{path}: corners[0].vdd: "{vdd}" is outside the range of the '
+                                        f"kit's 1.8 V devices (give 1.62 V to 1.98 V)")
+
+
+def test_supply_in_millivolts_stops_the_sizing(tmp_path, monkeypatch, capsys):
+    path = CASES / "spec_vdd_in_mv.yaml"
+    print(f"sopwise size on {path.name} exits 2 with one message before any run and writes nothing")
+
+    # Fail at once if any run starts
+    def no_run(*words, **options):
+        raise AssertionError("a run started on a refused table")
+    monkeypatch.setattr(size, "operating_points", no_run)
+    monkeypatch.setattr(size, "run_decks", no_run)
+
+    out = tmp_path / "sizes" / "column16.yaml"
+    work = tmp_path / "work"
+    status = size.main([str(path), "--rows", "16", "--bias", "default", "--out", str(out), "--work", str(work)])
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert status == 2
+    assert error.strip().splitlines() == [f'size: {path}: corners[0].vdd: "1.80 mV" is outside the range of '
+                                          f"the kit's 1.8 V devices (give 1.62 V to 1.98 V); nothing written"]
+    assert not out.exists() and not out.parent.exists()
+    assert not work.exists()
 
 
 def test_unknown_process_fails():

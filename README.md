@@ -145,7 +145,7 @@ The reader stops at the first fault and gives one message that starts with the f
 specs/x.yaml: corners[1].vdd: "1.8" is not a voltage (give it as a number and V or mV, such as 1.62 V)
 ```
 
-A table is refused for a missing, unknown or repeated field, a value of the wrong type or unit, a process that the kit's library lacks, a corner or row name given twice, a row that names a corner the table lacks, a row count other than 8 or 16, a tap outside 0 to 1 or no default bias, an edge that rises before the cycle starts, falls before it rises or after the cycle ends, a row without a limit or with its least above its greatest, a statistic without samples, a goal that does not parse or names a missing row, or a file that is missing or not YAML. The cases in tests/cases/spec_*.yaml hold one fault each.
+A table is refused for a missing, unknown or repeated field, a value of the wrong type or unit, a process that the kit's library lacks, a supply outside the range of the kit's 1.8 V devices, a corner or row name given twice, a row that names a corner the table lacks, a row count other than 8 or 16, a tap that is not strictly between 0 and 1 or no default bias, an edge that rises before the cycle starts, falls before it rises or after the cycle ends, a row without a limit or with its least above its greatest, a statistic without samples, a goal that does not parse or names a missing row, or a file that is missing or not YAML. The kit's 1.8 V devices take their rating plus and minus 10 % (1.62 V to 1.98 V), the span of the corners of the example tables, so a supply given in the wrong unit (1.80 mV) stops the tool before any run. The cases in tests/cases/spec_*.yaml hold one fault each.
 
 These lines come from specs/column16.yaml:
 

@@ -2,6 +2,33 @@
 
 The spec_*.yaml files are spec tables that each break the format in one way, named in their first comment line. The spec reader's tests and the sizing step's tests give each of them to the tool, which must stop with one message that names the field and write nothing.
 
+| File | Fault |
+|---|---|
+| spec_boolean_samples.yaml | a mismatch row gives its sample count as true |
+| spec_duplicate_corner.yaml | two corners are named tt |
+| spec_duplicate_row.yaml | two rows are named read_snm |
+| spec_edge_after_cycle.yaml | SAE falls after the end of the cycle |
+| spec_edge_reversed.yaml | the word line falls before it rises |
+| spec_goal_unknown_row.yaml | a goal names a row that the table lacks |
+| spec_no_cycle.yaml | the timing gives no cycle |
+| spec_no_default_bias.yaml | no bias is named default |
+| spec_not_yaml.yaml | a flow mapping is never closed |
+| spec_repeated_key.yaml | the tt corner gives vdd twice |
+| spec_row_min_above_max.yaml | the read_snm row has a min of 150 mV and a max of 100 mV |
+| spec_row_unknown_corner.yaml | a mismatch row names a corner that the table lacks |
+| spec_rows_text.yaml | the row count is quoted text |
+| spec_snm_in_ps.yaml | the read_snm limit is a time |
+| spec_statistic_without_samples.yaml | a row asks for a sigma without samples |
+| spec_tap_above_one.yaml | the triode tap is 1.2 |
+| spec_tap_one.yaml | the default tap is exactly 1 |
+| spec_tap_zero.yaml | the triode tap is exactly 0 |
+| spec_twelve_rows.yaml | the column has 12 rows |
+| spec_unknown_field.yaml | the table has an unknown top-level field |
+| spec_unknown_process.yaml | a corner names a process that the kit lacks |
+| spec_vdd_bare_number.yaml | the tt supply has no unit |
+| spec_vdd_in_mv.yaml | the tt supply is 1.80 mV, below the 1.62 V to 1.98 V of the kit's 1.8 V devices |
+| spec_vdd_in_ns.yaml | the ss supply is a time |
+
 ## Read SNM cases
 
 The snm_*.txt files are butterfly curves of sopwise_cell from the read SNM testbench, as ngspice's wrdata writes them. Each case is a pair of files. The forward file holds QB against a forced Q and the reverse file holds Q against a forced QB. The tests of the SNM measures read them as measured curves and assert the figures that the post script prints from them.
