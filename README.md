@@ -106,6 +106,27 @@ Every accessed row draws current from VCL for the whole word-line pulse. The siz
 
 from the table's tap resistance and decoupling capacitance, word-line width and cycle. It does so for one column and for eight columns on one ladder with eight times the capacitance and an eighth of the resistance. VCL at the end of each access must stay 100 mV above the clamp's saturation edge, VDD less the clamp threshold at the access's own bias. The step prints the room at every corner and stores it with each access's current and bitline level at the end of the pulse, and it does not stop on it. A run whose rail draws no current fails.
 
+### Sub-ground step
+
+After a write, when WE and the word line fall, the gate charge of the write driver's enable device steps the written bitline below ground, where it floats until precharge. The bound that the step is held to at each corner comes from two DC runs on the schematic (sopwise/subground.py):
+
+| Figure | Run | Reading |
+|---|---|---|
+| flip depth | one unselected cell storing Q = 1 on the BL side, with WL at 0 V, VCL at the tap and BLB at VDD, and BL swept from 0 V to -VDD in 1 mV steps | the depth below ground at which Q falls through VDD/2, or VDD for a cell that keeps its data to -VDD |
+| junction bias | the column at rest, with every row storing Q = 1 behind a word line at 0 V, VCL at the tap, PRE_B and SAE at VDD, WE and DIN at 0 V and BLB at VDD, and BL swept from 0 V to -VDD/2 in 5 mV steps | the depth at which the current that the BL source takes reaches 1 % of one cell's read current, or VDD/2 where it stays below that |
+
+The read current is the current that one accessed cell storing Q = 0 on the BL side draws from BL held at VDD, with VCL also at VDD so that the clamp carries nothing. The bound is the lesser of half the flip depth and the junction bias. `judge` takes a measured step as the bitline's negative level in V and returns its margin to the bound in mV, and a step beyond the bound is a miss. A run that prints no figure or a garbled one fails, and so does a run whose cells do not start in the stated state. `sopwise size` does not run the bound yet.
+
+`python3 -m sopwise.subground --spec specs/column16.yaml --sizes sizes/column16.yaml --bias default` prints the figures at every corner of the table. On the committed sizes it gave:
+
+| Corner | Flip depth (mV) | Read current (uA) | Junction bias (mV) | Bound (mV) | Set by |
+|---|---|---|---|---|---|
+| tt | 887.5 | 137.12 | 394.3 | 394.3 | junction bias |
+| ss | 1121.0 | 73.21 | 320.7 | 320.7 | junction bias |
+| ff | 840.1 | 226.56 | 422.9 | 420.0 | flip depth |
+| sf | 650.1 | 139.96 | 375.6 | 325.0 | flip depth |
+| fs | kept to -VDD, taken as 1620.0 | 78.29 | 327.0 | 327.0 | junction bias |
+
 ### Runs
 
 Every simulation goes through one runner (sopwise/ngspice.py). It runs ngspice in batch mode with one thread in a folder of its own, with the kit's compatibility mode set, and runs as many at once as the process has cores. Each run is bounded by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), never by seconds. A run fails, with its log kept in build/size/DESIGN, where ngspice exits with an error or prints an error line, a measure fails, a figure line holds no number, or an expected figure is not printed. A corner with high or low passives loads its section of the kit's library with the resistor and capacitor files of that passive corner.
