@@ -38,25 +38,38 @@ ISOLATION = (0.84, LEAST_LENGTH)
 OUTPUT_N = (LEAST_WIDTH, LEAST_LENGTH)
 OUTPUT_P = (2 * LEAST_WIDTH, LEAST_LENGTH)
 
+# Least Q, as a share of VDD, of the level run's cell before the write
+WRITE_START_Q = 0.9
+
+# Level run: WE rises at WRITE_START, and the run ends at WRITE_END, in ns
+WRITE_START = 1.0
+WRITE_END = 6.0
+
 # Write-driver level and write-trip decks of one cell and its clamps
 # VCL is an ideal source at the tap, a stand-in for the ladder. The cell
 # starts with Q at 1 and the driver pulls BL towards 0 V; BLB is left to the
 # cell and its clamp, as a precharged bitline would be.
+# The level deck is a transient from Q at 1 with WE low for the first
+# nanosecond, because an operating point of the latch can settle in either
+# state or at its metastable point whatever the driver does. At ff the
+# operating point with WE low gave Q = QB = 0.43 VDD.
 LEVEL_DECK = """* sopwise write driver level against the clamps
 .param supply={{vdd}}
 vdd vdd 0 {{supply}}
 vss vss 0 0
 vcl vcl 0 {{{tap}*supply}}
 vwl wl 0 {{supply}}
-vwe we 0 {{supply}}
+vwe we 0 pwl 0 0 {start}n 0 {rise}n {{supply}}
 vdin din 0 0
 xcell bl blb wl vcl vdd vss sopwise_cell
 xdriver bl blb din we vdd vss sopwise_write
-.nodeset v(xcell.q)={{supply}} v(xcell.qb)=0
+.ic v(xcell.q)={{supply}} v(xcell.qb)=0
 .control
-op
-let level = v(bl)
-let stored = v(xcell.q)
+tran 10p {end}n
+meas tran write_start_q_v find v(xcell.q) at={start}n
+let last = length(time) - 1
+let level = v(bl)[last]
+let stored = v(xcell.q)[last]
 echo "write_level_v = $&level"
 echo "write_q_v = $&stored"
 .endc
@@ -226,12 +239,13 @@ def offset_jobs(corners, sense_netlist, work):
 
 def write_jobs(corners, paths, work, tap):
     """Return the write-level and write-trip jobs of every corner."""
-    level = LEVEL_DECK.format(tap=tap)
+    level = LEVEL_DECK.format(tap=tap, start=WRITE_START, rise=WRITE_START + 0.1, end=WRITE_END)
     trip = TRIP_DECK.format(tap=tap, half=0.5)
     jobs = []
     for corner in corners:
         jobs.append({"deck_text": level, "folder": Path(work) / f"write_level_{corner.name}", "corner": corner,
-                     "includes": [paths["cell"], paths["write"]], "expect": ("write_level_v", "write_q_v")})
+                     "includes": [paths["cell"], paths["write"]],
+                     "expect": ("write_start_q_v", "write_level_v", "write_q_v")})
         jobs.append({"deck_text": trip, "folder": Path(work) / f"write_trip_{corner.name}", "corner": corner,
                      "includes": [paths["cell"]], "expect": ("write_trip_v",)})
     return jobs
@@ -240,22 +254,28 @@ def write_jobs(corners, paths, work, tap):
 def write_margins(corners, figures):
     """Return {corner: level, trip, margin and whether the cell flipped} from the write jobs' figures.
 
-    A missing figure, or a level or trip outside the supply, raises RunError.
-    A driver that leaves the cell unwritten is recorded as not written.
+    A missing figure, a level or trip outside the supply, or a cell that
+    holds Q below WRITE_START_Q VDD before the write raises RunError. A driver
+    that leaves the cell unwritten is recorded as not written.
     """
     if len(figures) != 2 * len(corners):
         raise RunError(f"{len(figures)} write runs came back for {len(corners)} corners")
     table = {}
     for index, corner in enumerate(corners):
         level, trip = figures[2 * index], figures[2 * index + 1]
-        missing = [name for name in ("write_level_v", "write_q_v") if name not in level]
+        missing = [name for name in ("write_start_q_v", "write_level_v", "write_q_v") if name not in level]
         missing += [name for name in ("write_trip_v",) if name not in trip]
         if missing:
             raise RunError(f"{corner.name}: the write runs printed no {', '.join(missing)}")
         for name, value in (("write_level_v", level["write_level_v"]), ("write_trip_v", trip["write_trip_v"]),
-                            ("write_q_v", level["write_q_v"])):
+                            ("write_start_q_v", level["write_start_q_v"]), ("write_q_v", level["write_q_v"])):
             if not -0.01 <= value <= corner.vdd + 0.01:
                 raise RunError(f"{corner.name}: {name} = {value:g} V lies outside the supply")
+
+        # refuse a cell that did not start at 1
+        if level["write_start_q_v"] < WRITE_START_Q * corner.vdd:
+            raise RunError(f"{corner.name}: the level run's cell holds Q at {level['write_start_q_v']:g} V "
+                           f"before the write, below {WRITE_START_Q:g} VDD, so it cannot show a write")
         flipped = level["write_q_v"] < 0.5 * corner.vdd
         table[corner.name] = {
             "level_mv": round(level["write_level_v"] * 1e3, 1),

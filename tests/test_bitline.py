@@ -39,6 +39,7 @@ CF = 1.4067e-12  # F/m, cf
 WIDTH = 0.42e-6
 AREA = WIDTH * 0.29e-6
 PERIMETER = 2 * (WIDTH + 0.29e-6)
+FEMTO = 1e-15
 
 
 def junction(voltage, width=WIDTH, area=AREA, perimeter=PERIMETER):
@@ -83,11 +84,12 @@ def test_device_capacitance_hand_value(tmp_path, netlist, typical):
     # add the access drain and the clamp source, both at VDD over VSS
     # Left out: the temperature terms (tnom is 30 C, so tcj and tpb move the
     # figure by about 0.03 %) and the intrinsic charge of the off devices.
-    hand = 2 * (junction(typical.vdd) + overlap())
-    measured = bitline.device_capacitance(netlist, typical, tmp_path / "run")
-    print(f"hand {hand / 1e-15:.5f} fF, ngspice {measured / 1e-15:.5f} fF, "
-          f"{100 * (measured / hand - 1):+.3f} %")
-    assert measured == pytest.approx(hand, rel=0.05)
+    hand = 2 * (junction(typical.vdd) + overlap()) / FEMTO
+    measured = bitline.device_capacitance(netlist, typical, tmp_path / "run") / FEMTO
+    print(f"hand {hand:.5f} fF, ngspice {measured:.5f} fF, {100 * (measured / hand - 1):+.3f} %")
+
+    # compare within 0.028 fF, 5 % of the hand value
+    assert measured == pytest.approx(hand, abs=0.028)
 
 
 def test_planted_capacitor_is_measured(tmp_path, typical):
@@ -95,8 +97,8 @@ def test_planted_capacitor_is_measured(tmp_path, typical):
     cell = tmp_path / "cell.spice"
     cell.write_text(".subckt sopwise_cell BL BLB WL VCL VDD VSS\n"
                     "rq Q VDD 1k\nrqb QB VSS 1k\ncbl BL VSS 1f\ncblb BLB VSS 1f\n.ends\n")
-    measured = bitline.device_capacitance(cell, typical, tmp_path / "run")
-    assert measured == pytest.approx(1e-15, rel=1e-3)
+    measured = bitline.device_capacitance(cell, typical, tmp_path / "run") / FEMTO
+    assert measured == pytest.approx(1.0, abs=0.001)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -123,18 +125,19 @@ def test_wire_hand_value():
     # sidewall  2 * 44 / (0.14 + 0.25)                            = 225.6410 aF/um
     # 10 um * 232.9724 aF/um                                      = 2329.72 aF
     fringe = 2 * 40.57 * 2 / math.pi * math.atan(0.02 * 25.78 * 0.14)
-    assert fringe == pytest.approx(3.7222, rel=1e-4)
-    assert bitline.wire_capacitance(10.0) == pytest.approx(2329.72e-18, rel=1e-5)
-    assert bitline.wire_capacitance(20.0) == pytest.approx(2 * bitline.wire_capacitance(10.0))
+    assert fringe == pytest.approx(3.7222, abs=1e-4)
+    assert bitline.wire_capacitance(10.0) / FEMTO == pytest.approx(2.32972, abs=1e-5)
+    twice = 2 * bitline.wire_capacitance(10.0) / FEMTO
+    assert bitline.wire_capacitance(20.0) / FEMTO == pytest.approx(twice, abs=1e-6)
 
 
 def test_row_adds_device_and_wire():
     print("per row: 0.556 fF of devices and 5.235 um of wire, in fF")
     row = bitline.row_figures(0.556e-15, 5.235)
     # 5.235 um * 232.9724 aF/um = 1219.61 aF
-    assert row["device_ff"] == pytest.approx(0.556)
-    assert row["wire_ff"] == pytest.approx(1.21961, rel=1e-5)
-    assert row["total_ff"] == pytest.approx(0.556 + 1.21961, rel=1e-5)
+    assert row["device_ff"] == pytest.approx(0.556, abs=1e-6)
+    assert row["wire_ff"] == pytest.approx(1.21961, abs=1e-5)
+    assert row["total_ff"] == pytest.approx(0.556 + 1.21961, abs=1e-5)
 
 
 @pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
@@ -147,5 +150,5 @@ def test_every_corner_keeps_its_own_figure(tmp_path, monkeypatch, order):
         {bitline.STORED_FIGURE: job["corner"].vdd, bitline.DEVICE_FIGURE: device[job["corner"].name]}
         for job in jobs])
     rows = bitline.per_row_all("cell.spice", [corners[name] for name in order], tmp_path, 5.235)
-    assert rows["tt"]["device_ff"] == pytest.approx(0.556)
-    assert rows["sf"]["device_ff"] == pytest.approx(0.481)
+    assert rows["tt"]["device_ff"] == pytest.approx(0.556, abs=1e-6)
+    assert rows["sf"]["device_ff"] == pytest.approx(0.481, abs=1e-6)

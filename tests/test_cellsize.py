@@ -1,7 +1,39 @@
 # Cell sizing equations against hand calculations
 import pytest
 
+from sopwise import cellsize, kit
 from sopwise.cellsize import ROW_PITCH_FIXED, SizingError, beta_ratio, equation_sizes, pull_up_ratio, row_pitch
+from sopwise.ngspice import Corner, RunError, run_deck, run_decks
+
+TT = Corner("tt", "tt", 1.8, 27)
+
+# Drain currents of the reference devices at VGS = VDD and 10 mV either side,
+# with VDS = VDD, and the model's threshold at VGS = VDD from the same sweep,
+# a second way to the figures of the operating point deck
+STEP = 0.01
+SWEEP_DECK = """* sopwise drain current of the reference devices about VGS = VDD
+xn dn gn 0 0 {nfet} W={width} L={length} nf=1
+xp dp gp vdd vdd {pfet} W={width} L={length} nf=1
+vdd vdd 0 {vdd}
+vdn vdd dn 0
+vdp dp 0 0
+vgn gn 0 {vdd}
+vgp gp 0 0
+.control
+save all @m.xn.m{nfet}[vth] @m.xp.m{pfet}[vth]
+dc vgn {low} {high} {step}
+let slope = (i(vdn)[2] - i(vdn)[0]) / (2 * {step})
+let threshold = @m.xn.m{nfet}[vth][1]
+echo "sweep_gmn = $&slope"
+echo "sweep_vthn = $&threshold"
+dc vgp {step} {back} {back}
+let slope = (i(vdp)[2] - i(vdp)[0]) / (2 * {step})
+let threshold = @m.xp.m{pfet}[vth][1]
+echo "sweep_gmp = $&slope"
+echo "sweep_vthp = $&threshold"
+.endc
+.end
+"""
 
 
 def test_beta_ratio_hand_value():
@@ -86,3 +118,103 @@ def test_row_pitch_grows_with_the_stacked_widths():
     assert row_pitch(sizes) == pytest.approx(ROW_PITCH_FIXED + 2.26)
     wider = dict(sizes, pull_down=(1.1, 0.15))
     assert row_pitch(wider) - row_pitch(sizes) == pytest.approx(0.1)
+
+
+def sweep_deck(corner):
+    """Return the drain-current deck of the reference devices at a corner."""
+    return SWEEP_DECK.format(nfet=kit.model_name(kit.NFET), pfet=kit.model_name(kit.PFET),
+                             width=cellsize.REFERENCE_WIDTH, length=cellsize.REFERENCE_LENGTH, vdd=f"{corner.vdd:g}",
+                             low=f"{corner.vdd - STEP:g}", high=f"{corner.vdd + STEP:g}", step=f"{STEP:g}",
+                             back=f"{-STEP:g}")
+
+
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory):
+    """Run the operating point deck and the drain-current sweep at tt."""
+    print("running the operating point deck and the drain-current sweep at tt")
+    work = tmp_path_factory.mktemp("points")
+    sweep = {"deck_text": sweep_deck(TT), "folder": work / "sweep", "corner": TT,
+             "expect": ("sweep_gmn", "sweep_vthn", "sweep_gmp", "sweep_vthp")}
+    point, swept = run_decks([cellsize.operating_point_job(TT, work / "point"), sweep])
+    return cellsize.operating_point_figures(TT, point), swept
+
+
+def test_thresholds_against_the_sweep(operating_points):
+    print("Vtn and |Vtp| at tt against the model's own threshold in a DC sweep of each device alone, in mV")
+    figures, swept = operating_points
+    print(f"Vtn {figures['vthn'] * 1e3:.1f} mV against {swept['sweep_vthn'] * 1e3:.1f} mV, "
+          f"|Vtp| {figures['vthp'] * 1e3:.1f} mV against {abs(swept['sweep_vthp']) * 1e3:.1f} mV")
+
+    # the two thresholds lie 107 mV apart at tt, so a swap fails
+    assert figures["vthn"] * 1e3 == pytest.approx(swept["sweep_vthn"] * 1e3, abs=1.0)
+    assert figures["vthp"] * 1e3 == pytest.approx(abs(swept["sweep_vthp"]) * 1e3, abs=1.0)
+
+
+def test_transconductance_against_drain_current(operating_points):
+    print("kn and kp at tt against k' = (dId/dVGS) / ((W/L) (VDD - Vt)) from the drain current at VDD +- 10 mV")
+    figures, swept = operating_points
+    aspect = cellsize.REFERENCE_WIDTH / cellsize.REFERENCE_LENGTH
+    for kind in ("n", "p"):
+        found = figures[f"k{kind}"] * 1e6
+        hand = swept[f"sweep_gm{kind}"] / aspect / (TT.vdd - abs(swept[f"sweep_vth{kind}"])) * 1e6
+        print(f"k{kind} {found:.2f} uA/V2 from the operating point, {hand:.2f} uA/V2 from the drain current")
+
+        # The drain-current slope is the lower one, because the source's
+        # series resistance takes part of the gate step: at tt the device's
+        # inner source sat 40 mV (nfet) and 60 mV (pfet) off its terminal,
+        # and the slope was 6 % and 10 % below the model's gm. kn is twice kp
+        # at tt, so a swap or a factor of 2 lies far outside 6 uA/V2.
+        assert hand < found < hand + 6.0
+
+
+def test_operating_point_figures_hand_value():
+    print("k' = gm / ((W/L) (VDD - Vt)) of both devices at 1.8 V, with Vtp given in either sign")
+    # 0.42/0.15 um: kn = 200 uA/V / (2.8 * 1.0 V) = 71.4286 uA/V2, kp = 100 uA/V / (2.8 * 1.1 V) = 32.4675 uA/V2
+    for vthp in (-0.7, 0.7):
+        points = cellsize.operating_point_figures(TT, {"vthn": 0.8, "gmn": 2e-4, "vthp": vthp, "gmp": 1e-4})
+        assert points["vthn"] * 1e3 == pytest.approx(800.0, abs=1e-6)
+        assert points["vthp"] * 1e3 == pytest.approx(700.0, abs=1e-6)
+        assert points["kn"] * 1e6 == pytest.approx(71.4286, abs=1e-3)
+        assert points["kp"] * 1e6 == pytest.approx(32.4675, abs=1e-3)
+
+
+def test_threshold_just_below_the_supply_counts():
+    print("Vtn 1 mV below VDD leaves a 1 mV overdrive: kn = 200 uA/V / (2.8 * 1 mV)")
+    points = cellsize.operating_point_figures(TT, {"vthn": 1.799, "gmn": 2e-4, "vthp": 0.7, "gmp": 1e-4})
+    assert points["kn"] * 1e6 == pytest.approx(71428.6, abs=0.5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: operating_point_figures takes any number, so a threshold at or "
+                   "above VDD, a transconductance of 0 or below, or a threshold in mV gives a k' of the wrong sign "
+                   "or size and the sizing goes on")
+@pytest.mark.parametrize("name, value", [
+    ("vthn", 1.801),
+    ("vthp", 1.801),
+    ("gmn", 0.0),
+    ("gmp", -1e-6),
+    ("vthn", 783.342),
+])
+def test_garbled_operating_point_fails(name, value):
+    print(f"{name} = {value:g} at VDD 1.8 V must be refused")
+    figures = dict({"vthn": 0.8, "gmn": 2e-4, "vthp": 0.7, "gmp": 1e-4}, **{name: value})
+    with pytest.raises((SizingError, RunError)):
+        cellsize.operating_point_figures(TT, figures)
+
+
+@pytest.mark.parametrize("name", ["vthn", "gmn", "vthp", "gmp"])
+def test_missing_operating_point_figure_fails(name):
+    print(f"operating point figures without {name} fail")
+    figures = {"vthn": 0.8, "gmn": 2e-4, "vthp": 0.7, "gmp": 1e-4}
+    del figures[name]
+    with pytest.raises((KeyError, SizingError, RunError), match=name):
+        cellsize.operating_point_figures(TT, figures)
+
+
+def test_operating_point_run_without_a_figure_fails(tmp_path):
+    print("an operating point run at tt that prints no gmp fails")
+    job = cellsize.operating_point_job(TT, tmp_path / "point")
+    lines = job["deck_text"].splitlines()
+    assert sum(line.startswith('echo "gmp') for line in lines) == 1
+    job["deck_text"] = "\n".join(line for line in lines if not line.startswith('echo "gmp')) + "\n"
+    with pytest.raises(RunError, match="no figure gmp was printed"):
+        run_deck(**job)

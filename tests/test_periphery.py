@@ -89,8 +89,8 @@ def test_missing_sigma_row_fails(tmp_path):
         periphery.sigma_target(read_spec(path))
 
 
-def level(value, stored=0.0):
-    return {"write_level_v": value, "write_q_v": stored}
+def level(value, stored=0.0, start=1.8):
+    return {"write_start_q_v": start, "write_level_v": value, "write_q_v": stored}
 
 
 def test_write_margins_table():
@@ -100,6 +100,77 @@ def test_write_margins_table():
     table = periphery.write_margins(corners, figures)
     assert table["tt"] == {"level_mv": 60.0, "trip_mv": 600.0, "margin_mv": 540.0, "written": True}
     assert table["ff"]["written"] is False
+
+
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_write_runs_keep_their_corner(order):
+    print(f"level and trip runs of two corners keep their own figures, corners in the order {order}")
+    corners = {"tt": TT, "ff": FF}
+    runs = {"tt": [level(0.0623, stored=0.017), {"write_trip_v": 0.6058}],
+            "ff": [level(0.0691, stored=1.97, start=1.98), {"write_trip_v": 0.7598}]}
+    figures = [figure for name in order for figure in runs[name]]
+    table = periphery.write_margins([corners[name] for name in order], figures)
+    assert table["tt"] == {"level_mv": 62.3, "trip_mv": 605.8, "margin_mv": 543.5, "written": True}
+    assert table["ff"] == {"level_mv": 69.1, "trip_mv": 759.8, "margin_mv": 690.7, "written": False}
+
+
+@pytest.mark.parametrize("held, trip, margin", [(0.3681, 0.3680, -0.1), (0.3680, 0.3681, 0.1)])
+def test_margin_just_past_zero(held, trip, margin):
+    print(f"a level of {held * 1e3:.1f} mV against a trip of {trip * 1e3:.1f} mV leaves {margin:+.1f} mV")
+    table = periphery.write_margins([TT], [level(held), {"write_trip_v": trip}])
+    assert table["tt"]["margin_mv"] == pytest.approx(margin, abs=1e-6)
+
+
+@pytest.mark.parametrize("stored, written", [(0.899, True), (0.901, False)])
+def test_written_verdict_at_half_supply(stored, written):
+    print(f"Q at {stored} V after the write at 1.8 V is {'written' if written else 'not written'}")
+    table = periphery.write_margins([TT], [level(0.06, stored=stored), {"write_trip_v": 0.6}])
+    assert table["tt"]["written"] is written
+
+
+@pytest.mark.parametrize("start, fails", [(1.619, True), (1.621, False)])
+def test_level_run_must_start_at_one(start, fails):
+    print(f"a level run whose cell holds Q at {start} V before the write {'fails' if fails else 'counts'}, "
+          "against 0.9 VDD = 1.62 V")
+    figures = [level(0.06, start=start), {"write_trip_v": 0.6}]
+    if fails:
+        with pytest.raises(RunError, match="holds Q at 1.619 V before the write"):
+            periphery.write_margins([TT], figures)
+    else:
+        assert periphery.write_margins([TT], figures)["tt"]["written"]
+
+
+@pytest.mark.parametrize("name, value, fails", [
+    ("write_level_v", -0.0101, True),
+    ("write_level_v", -0.0099, False),
+    ("write_q_v", 1.8101, True),
+    ("write_q_v", 1.8099, False),
+    ("write_start_q_v", 1.8101, True),
+    ("write_start_q_v", 1.8099, False),
+    ("write_trip_v", 1.8101, True),
+    ("write_trip_v", 1.8099, False),
+])
+def test_write_figures_just_past_the_supply(name, value, fails):
+    print(f"{name} = {value} V at 1.8 V {'fails' if fails else 'counts'}: the supply limits are -10 mV and VDD + 10 mV")
+    figures = [level(0.06), {"write_trip_v": 0.6}]
+    figures[1 if name == "write_trip_v" else 0][name] = value
+    if fails:
+        with pytest.raises(RunError, match=f"{name} = {value:g} V lies outside the supply"):
+            periphery.write_margins([TT], figures)
+    else:
+        assert set(periphery.write_margins([TT], figures)["tt"]) == {"level_mv", "trip_mv", "margin_mv", "written"}
+
+
+def test_write_jobs_pair_level_and_trip_by_corner(tmp_path):
+    print("write jobs come as a level and a trip run for each corner in turn, at the given tap")
+    paths = {"cell": tmp_path / "cell.spice", "write": tmp_path / "write.spice"}
+    jobs = periphery.write_jobs([TT, FF], paths, tmp_path, 0.9)
+    assert [(job["corner"].name, job["expect"]) for job in jobs] == [
+        ("tt", ("write_start_q_v", "write_level_v", "write_q_v")), ("tt", ("write_trip_v",)),
+        ("ff", ("write_start_q_v", "write_level_v", "write_q_v")), ("ff", ("write_trip_v",))]
+    assert [job["includes"] for job in jobs[:2]] == [[paths["cell"], paths["write"]], [paths["cell"]]]
+    assert all("vcl vcl 0 {0.9*supply}" in job["deck_text"] for job in jobs)
+    assert "when v(xcell.q)=0.5*v(vdd) fall=1" in jobs[1]["deck_text"]
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -114,7 +185,8 @@ def test_garbled_write_runs_fail(figures, message):
 
 
 @pytest.mark.parametrize("figures, missing", [
-    ([{"write_level_v": 0.06}, {"write_trip_v": 0.6}], "write_q_v"),
+    ([{"write_start_q_v": 1.8, "write_level_v": 0.06}, {"write_trip_v": 0.6}], "write_q_v"),
+    ([{"write_level_v": 0.06, "write_q_v": 0.0}, {"write_trip_v": 0.6}], "write_start_q_v"),
     ([level(0.06), {}], "write_trip_v"),
 ])
 def test_missing_write_figure_fails(figures, missing):
@@ -131,13 +203,59 @@ def netlists(tmp_path_factory):
     return periphery.netlists(blocks, netlist_cell(read_cell_sizes(SIZES), folder / "cell"), folder)
 
 
-def test_write_level_against_hand_estimate(netlists, tmp_path):
+# Write trip of the cell from a slow fall of BL in a transient, a second way
+# to the DC sweep of the trip run. BL falls by 1.8 mV a ns, and at tt the
+# flip came 1.9 mV below the DC sweep's trip.
+RAMP_DECK = """* sopwise write trip from a falling BL ramp
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcl vcl 0 {0.9*vdd}
+vwl wl 0 {vdd}
+vbl bl 0 pwl 0 {vdd} 1u 0
+xcell bl blb wl vcl vdd vss sopwise_cell
+.ic v(xcell.q)={vdd} v(xcell.qb)=0
+.control
+tran 1n 1u
+meas tran ramp_trip_v find v(bl) when v(xcell.q)={0.5*vdd} fall=1
+meas tran ramp_rise_v find v(bl) when v(xcell.qb)={0.5*vdd} rise=1
+.endc
+.end
+"""
+
+
+def changed(text, start, line):
+    """Return a deck with its one line that begins with start replaced by line."""
+    lines = text.splitlines()
+    found = [index for index, old in enumerate(lines) if old.startswith(start)]
+    assert len(found) == 1, f"the deck has {len(found)} lines that begin with {start!r}"
+    lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def write_runs(netlists, tmp_path_factory):
+    """Run the write jobs at tt and ff with the ramp and two altered level runs, all at once."""
+    print("running the level and trip runs at tt and ff, the BL ramp at tt, a level run that starts "
+          "with Q at 0 at tt and one with WE held low at ff")
+    work = tmp_path_factory.mktemp("write")
+    jobs = periphery.write_jobs([TT, FF], netlists, work / "product", 0.9)
+    start_low = dict(jobs[0], folder=work / "start_low",
+                     deck_text=changed(jobs[0]["deck_text"], ".ic ", ".ic v(xcell.q)=0 v(xcell.qb)={supply}"))
+    driver_off = dict(jobs[2], folder=work / "driver_off",
+                      deck_text=changed(jobs[2]["deck_text"], "vwe ", "vwe we 0 0"))
+    ramp = {"deck_text": RAMP_DECK, "folder": work / "ramp", "corner": TT, "includes": [netlists["cell"]],
+            "expect": ("ramp_trip_v", "ramp_rise_v")}
+    figures = run_decks(jobs + [start_low, driver_off, ramp])
+    return {"tt": figures[0:2], "ff": figures[2:4], "start_low": figures[4], "driver_off": figures[5],
+            "ramp": figures[6]}
+
+
+def test_write_level_against_hand_estimate(write_runs):
     print("simulated write level at tt against the square-law estimate S_clamp (VDD - Vtn) / S_driver")
     points, cell = sized()
     write = read_block_sizes(SIZES, "write")
     estimate = periphery.write_level_estimate(points["tt"], cell, write)
-    figures = run_decks(periphery.write_jobs([TT], netlists, tmp_path, 0.9))
-    table = periphery.write_margins([TT], figures)
+    table = periphery.write_margins([TT], write_runs["tt"])
     simulated = table["tt"]["level_mv"] * 1e-3
     print(f"estimate {estimate * 1e3:.1f} mV, simulated {simulated * 1e3:.1f} mV")
     assert table["tt"]["written"]
@@ -146,6 +264,39 @@ def test_write_level_against_hand_estimate(netlists, tmp_path):
     # saturation limits at VDS near VCL, against the driver's triode
     # conductance, so the simulated level lies between half the estimate and the estimate.
     assert 0.5 * estimate < simulated < estimate
+
+
+def test_write_trip_against_bl_ramp(write_runs):
+    print("write trip at tt from the DC sweep against a 1 us fall of BL in a transient, in mV")
+    trip = periphery.write_margins([TT], write_runs["tt"])["tt"]["trip_mv"]
+    ramp = write_runs["ramp"]["ramp_trip_v"] * 1e3
+    rise = write_runs["ramp"]["ramp_rise_v"] * 1e3
+    print(f"DC sweep {trip:.1f} mV, ramp {ramp:.1f} mV with Q falling and {rise:.1f} mV with QB rising")
+
+    # Q falls and QB rises within a mV of each other, so the cell flipped
+    # there rather than sagging, and the ramp lags the DC sweep by about 2 mV
+    assert rise == pytest.approx(ramp, abs=1.0)
+    assert trip == pytest.approx(ramp, abs=5.0)
+
+
+def test_level_run_that_starts_at_zero_fails(write_runs):
+    print("a level run at tt whose cell starts with Q at 0 is refused, not reported as written")
+    start = write_runs["start_low"]["write_start_q_v"]
+    print(f"Q before the write {start * 1e3:.1f} mV, after it {write_runs['start_low']['write_q_v'] * 1e3:.1f} mV")
+    with pytest.raises(RunError, match="before the write, below 0.9 VDD"):
+        periphery.write_margins([TT], [write_runs["start_low"], write_runs["tt"][1]])
+
+
+def test_cell_without_driver_stays_unwritten(write_runs):
+    print("with WE held low at ff the cell keeps Q at 1 and is reported as not written")
+    figures = write_runs["driver_off"]
+    print(f"Q before the write {figures['write_start_q_v']:.3f} V, at the end {figures['write_q_v']:.3f} V")
+    table = periphery.write_margins([FF], [figures, write_runs["ff"][1]])
+    assert table["ff"]["written"] is False
+    assert figures["write_q_v"] == pytest.approx(FF.vdd, abs=0.02)
+
+    # the driven run of the same corner writes the cell
+    assert periphery.write_margins([FF], write_runs["ff"])["ff"]["written"] is True
 
 
 def test_offset_bracket_that_does_not_straddle_fails(tmp_path):

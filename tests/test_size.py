@@ -48,7 +48,12 @@ def fake_runs(monkeypatch, snm, offset=None, write=None):
             elif kind == "offset":
                 found.append(dict((offset or {}).get(corner, {"offset_mv": 0.0})))
             elif kind in WRITE_FIGURES:
-                found.append(dict(((write or {}).get(corner) or WRITE_FIGURES)[kind]))
+                figures = dict(((write or {}).get(corner) or WRITE_FIGURES)[kind])
+
+                # start every level run from a cell that holds Q at the supply
+                if kind == "write_level":
+                    figures.setdefault("write_start_q_v", job["corner"].vdd)
+                found.append(figures)
             else:
                 found.append(dict(RAIL_FIGURES))
         return found

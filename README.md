@@ -96,7 +96,7 @@ The sizes file records the sizes of every block, the bias, the equation figures 
 | sopwise_write | the two series nfets of each bitline, in deep triode, hold the bitline at 0.1 VDD or less while the written row's clamp and the cell's pull-up feed it, each as a saturated device: W/L = 2 I / (kn (VDD − Vtn) 0.1 VDD) | fs |
 | sopwise_sense | the input pair takes 80 % of the sigma target of the row sense_offset by Pelgrom's law, W L = (A / σ)², at a latch length of 0.25 um with A = 7.19 mV um. The latch pull-ups are half as wide at the same length, the tail is as wide as the pair at the least length, the isolation devices are 0.84/0.15 um. | none, from the table's 10 mV |
 
-The latch length and A come from the study *Offset of the sense amplifier against its latch sizes*, section "The latch length". The write driver's margin is the cell's write-trip voltage (the BL level at which Q falls through VDD/2 in a DC sweep, with WL at VDD and BLB left to the cell and its clamp) less the level at which the driver holds BL with the cell written, from two DC runs on the schematic with VCL held at the tap by an ideal source. The run of `make size DESIGN=column16` on 2026-12-25 that wrote the committed sizes/column16.yaml gave the least margin, 316.9 mV, at fs, where the driver held BL at 50.9 mV against a write trip of 367.8 mV.
+The latch length and A come from the study *Offset of the sense amplifier against its latch sizes*, section "The latch length". The write driver's margin is the cell's write-trip voltage (the BL level at which Q falls through VDD/2 in a DC sweep, with WL at VDD and BLB left to the cell and its clamp) less the level at which the driver holds BL with the cell written, on the schematic with VCL held at the tap by an ideal source. The level comes from a transient run in which the cell holds 1 for 1 ns with WE low and the driver then has 5 ns to write it, and a run whose cell does not hold Q above 0.9 VDD before the write fails. The run of `make size DESIGN=column16` on 2026-12-25 that wrote the committed sizes/column16.yaml gave the least margin, 316.9 mV, at fs, where the driver held BL at 50.9 mV against a write trip of 367.8 mV.
 
 ### Rail budget
 
