@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from sopwise import kit
+from sopwise.ngspice import RunError
 from sopwise.schematic import write_block
 from sopwise.sizes import CELL_ROLES, SizesError, check_device
 
@@ -56,7 +57,18 @@ def operating_point_job(corner, folder):
 def operating_point_figures(corner, figures):
     """Return threshold and transconductance factor of both devices from the run's figures."""
     aspect = REFERENCE_WIDTH / REFERENCE_LENGTH
+    missing = [name for name in ("vthn", "gmn", "vthp", "gmp") if name not in figures]
+    if missing:
+        raise RunError(f"the operating point at {corner.name} printed no {', '.join(missing)}")
     vthn, vthp = figures["vthn"], abs(figures["vthp"])
+
+    # refuse a threshold outside the supply or a transconductance that is not positive
+    for name, value in (("vthn", vthn), ("vthp", vthp)):
+        if not 0 < value < corner.vdd:
+            raise RunError(f"{name} at {corner.name} is {value:g} V, not a threshold below VDD = {corner.vdd:g} V")
+    for name in ("gmn", "gmp"):
+        if not figures[name] > 0:
+            raise RunError(f"{name} at {corner.name} is {figures[name]:g} A/V, not a transconductance")
 
     # take k' from the square law, gm = k' (W/L) (VGS - VT)
     kn = figures["gmn"] / (corner.vdd - vthn) / aspect

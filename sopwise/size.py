@@ -7,7 +7,7 @@ from pathlib import Path
 
 import yaml
 
-from sopwise import bitline, cellsize, column, kit, periphery, rail
+from sopwise import bitline, cellsize, column, kit, periphery, rail, subground
 from sopwise.ngspice import RunError, run_decks
 from sopwise.sizes import BLOCK_ROLES, SizesError, check_device
 from sopwise.spec import Row, SpecError, choose, read_spec
@@ -28,7 +28,11 @@ WRITE_ROW = Row(name="write_margin", figure="write driver margin against the cla
 RESTORE_ROW = Row(name="precharge_restore", figure="precharge restore time of both bitlines", min=None,
                   max=None, unit="ps", stretch=False, samples=None, corners=None, statistic=None)
 
-OWN_ROWS = (WRITE_ROW, RESTORE_ROW)
+# The write step's own condition: the lowest level a write leaves stays
+# within the bound that the unselected cells and the bitline's junctions set
+STEP_ROW = Row(name="write_step", figure="bitline depth below ground after a write", min=None, max=None,
+               unit="mV", stretch=False, samples=None, corners=None, statistic=None)
+OWN_ROWS = (WRITE_ROW, RESTORE_ROW, STEP_ROW)
 
 # Tries at growing the precharge until the restore meets its time
 PRECHARGE_ATTEMPTS = 6
@@ -110,6 +114,19 @@ def restore_misses(restores):
     """Return a miss for every corner where the precharge restores too slowly."""
     return [(RESTORE_ROW, corner, entry["slowest_ps"], entry["target_ps"]) for corner, entry in restores.items()
             if not entry["meets"]]
+
+
+def judge_steps(steps, limits):
+    """Add each corner's bound and margin to the write steps; return the misses of steps beyond their bound."""
+    found = []
+    for corner, entry in steps.items():
+        verdict = subground.judge(entry["lowest_mv"] * 1e-3, limits[corner])
+        entry.update({"bound_mv": verdict["bound_mv"], "bound_set_by": verdict["binds"],
+                      "margin_mv": round(verdict["margin_mv"], 1)})
+        say(verdict["text"])
+        if not verdict["holds"]:
+            found.append((STEP_ROW, corner, -entry["lowest_mv"], verdict["bound_mv"]))
+    return found
 
 
 def grown_precharge(blocks, restores):
@@ -226,7 +243,13 @@ def document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part
             "column_height_um": column.column_height(spec.rows, pitch, blocks),
             "corners": column_part["loads"],
         },
-        "write_step": {"corners": column_part["steps"]},
+        "write_step": {
+            "flip_share": subground.FLIP_SHARE,
+            "junction_share_of_read": subground.JUNCTION_SHARE,
+            "corners": column_part["steps"],
+            "bounds": {corner: {key: value for key, value in entry.items() if key != "corner"}
+                       for corner, entry in column_part["bounds"].items()},
+        },
         "precharge_restore": {
             "restored_share_of_vdd": column.RESTORED,
             "attempts": column_part["attempts"],
@@ -302,8 +325,14 @@ def size(spec, bias, work, command):
     for name, entry in steps.items():
         say(f"{name} write leaves BL at {entry['bl_step_mv']:.1f} mV and BLB at {entry['blb_step_mv']:.1f} mV "
             f"after holding them at {entry['bl_held_mv']:.1f} and {entry['blb_held_mv']:.1f} mV")
+
+    # Bound the step below ground
+    say("bound of the write step: disturb of an unselected cell and forward bias of the bitline")
+    limits = subground.bounds(corners, paths, bias.vcl_tap, spec.rows, work / "subground")
+    step_misses = judge_steps(steps, limits)
     column_part = {"heights": {section: column.block_height(section, blocks[section]) for section in column.STACKED},
-                   "loads": loads, "steps": steps, "restores": restores, "attempts": attempts}
+                   "loads": loads, "steps": steps, "restores": restores, "attempts": attempts,
+                   "bounds": limits}
 
     # Run the benches and the rail currents
     say("read SNM, sense offset, write level and rail currents at every corner")
@@ -340,7 +369,7 @@ def size(spec, bias, work, command):
 
     text = document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part, budget_rows, results, rows,
                     blocks, notes, margins)
-    return text, misses(rows, results) + write_misses(margins) + restore_misses(restores)
+    return text, misses(rows, results) + write_misses(margins) + restore_misses(restores) + step_misses
 
 
 def main(argv=None):

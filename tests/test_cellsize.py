@@ -184,9 +184,6 @@ def test_threshold_just_below_the_supply_counts():
     assert points["kn"] * 1e6 == pytest.approx(71428.6, abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: operating_point_figures takes any number, so a threshold at or "
-                   "above VDD, a transconductance of 0 or below, or a threshold in mV gives a k' of the wrong sign "
-                   "or size and the sizing goes on")
 @pytest.mark.parametrize("name, value", [
     ("vthn", 1.801),
     ("vthp", 1.801),

@@ -26,17 +26,17 @@ def sized():
 
 
 def test_precharge_hand_value():
-    print("precharge load for 30 fF in a quarter of the 6.8 ns window at one corner")
+    print("precharge load for 30 fF in a quarter of the 6.7 ns window at one corner")
     spec = read_spec(TABLE)
-    # t = 0.25 * (10 - 3.2) ns = 1.7 ns, I/(W/L) = 4e-5 / 2 * 1.1^2 = 24.2 uA
-    # W/L = 30 fF * 1.8 V / (1.7 ns * 24.2 uA) = 1.3126, W = 0.197 um, so the least width
+    # t = 0.25 * (10 - 3.2 - 0.1) ns = 1.675 ns, I/(W/L) = 4e-5 / 2 * 1.1^2 = 24.2 uA
+    # W/L = 30 fF * 1.8 V / (1.675 ns * 24.2 uA) = 1.33218, W = 0.1998 um, so the least width
     sizes, worst, aspect = periphery.precharge_sizes({"tt": POINT}, {"tt": 30e-15}, spec.timing)
-    assert aspect == pytest.approx(1.3126, rel=1e-3)
+    assert aspect == pytest.approx(1.33218, abs=1e-4)
     assert sizes["load"] == (0.42, 0.15) and worst == "tt"
 
-    # a ten times heavier bitline needs W = 13.126 * 0.15 = 1.969 um, 1.97 on the grid
+    # a ten times heavier bitline needs W = 13.3218 * 0.15 = 1.9983 um, 2.0 on the grid
     sizes, _, _ = periphery.precharge_sizes({"tt": POINT}, {"tt": 300e-15}, spec.timing)
-    assert sizes["load"] == (1.97, 0.15)
+    assert sizes["load"] == (2.0, 0.15)
 
 
 def test_write_hand_value():

@@ -34,12 +34,13 @@ def table(tmp_path, limits=None, corners=("tt", "sf")):
     return path
 
 
-def fake_runs(monkeypatch, snm, offset=None, write=None, column=None):
+def fake_runs(monkeypatch, snm, offset=None, write=None, column=None, bound_mv=300.0):
     """Stand in for every simulation of the sizing step.
 
     snm and offset are {corner: figures}; offset defaults to 0 mV, write
-    to a written cell with 440 mV of margin at every corner, and column to
-    restores of 1 ns after a write step to -40 mV.
+    to a written cell with 440 mV of margin at every corner, column to
+    restores of 1 ns after a write step to -40 mV, and the step's bound to
+    bound_mv at every corner.
     """
     calls = []
 
@@ -77,6 +78,10 @@ def fake_runs(monkeypatch, snm, offset=None, write=None, column=None):
     monkeypatch.setattr(size, "row_loads",
                         lambda corners, netlist, work, pitch: {c.name: dict(BITLINE_ROW) for c in corners})
     monkeypatch.setattr(size, "run_decks", run_decks)
+    monkeypatch.setattr(size.subground, "bounds", lambda corners, paths, tap, rows, work: {
+        c.name: {"corner": c.name, "flip_depth_mv": 900.0, "flip_kept": False, "read_current_ua": 100.0,
+                 "junction_bias_mv": bound_mv, "junction_kept": False, "bound_mv": bound_mv, "binds": "junction"}
+        for c in corners})
     return calls
 
 
@@ -317,3 +322,33 @@ def test_slow_restore_grows_the_precharge(tmp_path, monkeypatch, slow):
     assert written["precharge_restore"]["attempts"] == 2
     # the equation's load at the fake figures is the least width, 0.42 um: 0.42 * 2000 / 1675 * 1.05 = 0.5266
     assert written["precharge"]["load"] == {"w": 0.53, "l": 0.15}
+
+
+@pytest.mark.parametrize("bound_mv, status", [(39.9, 1), (40.1, 0)])
+def test_write_step_against_its_bound(tmp_path, monkeypatch, capsys, bound_mv, status):
+    print(f"a write step to -40 mV against a bound of {bound_mv} mV gives exit {status}")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    fake_runs(monkeypatch, snm, bound_mv=bound_mv)
+    status_found, out = run_size(tmp_path, spec)
+    assert status_found == status
+    if status:
+        assert not out.exists()
+        assert ("write_step (bitline depth below ground after a write) at tt is 40.0 mV, 0.1 mV over the "
+                "sizing's 39.9 mV") in capsys.readouterr().err
+    else:
+        step = yaml.safe_load(out.read_text())["write_step"]["corners"]["sf"]
+        assert (step["lowest_mv"], step["bound_mv"], step["margin_mv"]) == (-40.0, 40.1, 0.1)
+
+
+@pytest.mark.parametrize("order", [("bl", "blb"), ("blb", "bl")])
+def test_deeper_write_step_is_judged(tmp_path, monkeypatch, order):
+    print(f"steps of -30 and -45 mV against a 40 mV bound miss on the deeper, {order[1].upper()}")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    steps = {f"step_{order[0]}_v": -0.030, f"step_{order[1]}_v": -0.045}
+    fake_runs(monkeypatch, snm, bound_mv=40.0,
+              column={(f"column_{attempt}", "sf"): steps for attempt in range(1, size.PRECHARGE_ATTEMPTS + 1)})
+    status, out = run_size(tmp_path, spec)
+    assert status == 1
+    assert not out.exists()
