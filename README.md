@@ -80,23 +80,58 @@ The table is read first, and a bad table, a `--rows` that differs from the table
 1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, sizes the pull-down from the square-law read condition (beta ratio) and the pull-up from the write condition (pull-up ratio) at the worst corner of each, and refuses a size that the layout cannot draw.
 2. It types out and netlists the cell schematic at those sizes.
 3. It measures the capacitance that one row puts on a bitline, from the device models by an AC run on one cell with its word line off, and adds a wire estimate for a met1 bitline of the row pitch between two grounded met1 neighbours at the least space. The wire estimate uses the met1 coefficients of the kit's Magic technology file, and the row pitch comes from a model of the drawn cell whose device widths stack up its height.
-4. It sizes the precharge, the write driver and the sense amplifier from their equations (below) and netlists their schematics.
-5. It runs benches/snm.spice on the cell and benches/offset.spice on the sense amplifier on the schematic at every corner, the write driver's level and write-trip runs, and the rail-current runs of the rail budget.
-6. It writes sizes/DESIGN.yaml only if every row that the built blocks measure holds at every corner, and the write driver writes the cell with a positive margin at every corner. Otherwise it names each miss, its corner and the distance to its limit, and writes nothing.
+4. It sizes the precharge, the write driver and the sense amplifier from their equations (below), the precharge first on the load of the cells alone.
+5. It netlists the periphery, measures the load of the whole column (below) and sizes the precharge again from its equation on that load, until the equation asks for no wider load.
+6. It writes a row of the schematic column through the write driver at every corner, floats the bitlines until PRE_B falls and restores them, and restores a column whose bitlines start at 0 V. Where a restore is slower than its time at any corner, it widens the precharge by the slowest restore's share of its time and 5 %, and tries again, six attempts at most.
+7. It bounds the step below ground that the write leaves on the written bitline (section "Sub-ground step").
+8. It runs benches/snm.spice on the cell and benches/offset.spice on the sense amplifier on the schematic at every corner, the write driver's level and write-trip runs, and the rail-current runs of the rail budget on the column's load.
+9. It writes sizes/DESIGN.yaml only if every row that the built blocks measure holds at every corner, the write driver writes the cell with a positive margin, the precharge restores in time and the write step stays within its bound at every corner. Otherwise it names each miss, its corner and the distance to its limit, and writes nothing.
 
 The rows read_snm, read_snm_eq2 and sense_offset_sys are measured by the blocks built so far. The tool lists the other binding rows of the table as not measured yet. Stretch rows and mismatch rows are not confirmed by the sizing step.
 
-The sizes file records the sizes of every block, the bias, the equation figures of every corner, the bitline capacitance of a row and of the column at every corner, the rail budget, the write driver's margins, the worst corner and figure of each confirmed row, and the command that made it.
+The sizes file records the sizes of every block, the bias, the equation figures of every corner, the bitline load of a row, of each periphery block and of the column at every corner, the block heights, the write steps with their bounds, the restore times, the rail budget, the write driver's margins, the worst corner and figure of each confirmed row, and the command that made it.
 
 ### Periphery equations
 
 | Block | Rule | Worst corner of the committed sizes |
 |---|---|---|
-| sopwise_precharge | each load, saturated, restores the column's bitline from 0 V to VDD within a quarter of the 6.8 ns that PRE_B is low: W/L = C VDD / (t kp/2 (VDD − \|Vtp\|)²). The equaliser takes the load's size. | sf |
+| sopwise_precharge | each load, saturated, restores the column's bitline from 0 V to VDD within a quarter of the time that PRE_B is low, 6.7 ns with both PRE_B edges 50 ps inward: W/L = C VDD / (t kp/2 (VDD − \|Vtp\|)²). The equaliser takes the load's size. The transient restore then sets the size (section "Precharge restore"). | sf |
 | sopwise_write | the two series nfets of each bitline, in deep triode, hold the bitline at 0.1 VDD or less while the written row's clamp and the cell's pull-up feed it, each as a saturated device: W/L = 2 I / (kn (VDD − Vtn) 0.1 VDD) | fs |
 | sopwise_sense | the input pair takes 80 % of the sigma target of the row sense_offset by Pelgrom's law, W L = (A / σ)², at a latch length of 0.25 um with A = 7.19 mV um. The latch pull-ups are half as wide at the same length, the tail is as wide as the pair at the least length, the isolation devices are 0.84/0.15 um. | none, from the table's 10 mV |
 
 The latch length and A come from the study *Offset of the sense amplifier against its latch sizes*, section "The latch length". The write driver's margin is the cell's write-trip voltage (the BL level at which Q falls through VDD/2 in a DC sweep, with WL at VDD and BLB left to the cell and its clamp) less the level at which the driver holds BL with the cell written, on the schematic with VCL held at the tap by an ideal source. The level comes from a transient run in which the cell holds 1 for 1 ns with WE low and the driver then has 5 ns to write it, and a run whose cell does not hold Q above 0.9 VDD before the write fails. The run of `make size DESIGN=column16` on 2026-12-25 that wrote the committed sizes/column16.yaml gave the least margin, 316.9 mV, at fs, where the driver held BL at 50.9 mV against a write trip of 367.8 mV.
+
+### Column load
+
+The bitline load is that of the whole column, taken on the schematic netlists at every corner. Each row adds its devices (the AC run of step 3) and its wire, and each periphery block adds the capacitance that an AC run measures on its BL and on its BLB with every bitline at VDD and the block at rest (PRE_B at VDD, WE and DIN at 0 V, SAE at 0 V so that the isolation devices join the latch nodes to the bitlines as in a read). A block counts with the larger of its two bitlines. The wire runs over the rows and over the periphery, whose heights come from a model of each drawn block: a fixed part plus the widths of the devices that its layout script stacks up the column (the fixed parts are 4.17 um for the precharge, 5.5 um for the write driver and 11.24 um for the sense amplifier, those of the drawn blocks). The clamp row is not built, so it is not in the load yet.
+
+The figure is a small-signal load at the precharge level. The charge that lowers BL of the 16-row and 8-row columns by 20 mV at sf agrees with it within 0.1 % (tests/test_column.py). Over a full swing the sense amplifier's part falls, because the isolation devices turn off as the bitline falls below their threshold.
+
+The run of `make size` that wrote the committed sizes files gave these loads of one bitline in fF:
+
+| Corner | 16 cells | Precharge | Write driver | Sense amplifier | Periphery wire | Column of 16 rows | Column of 8 rows |
+|---|---|---|---|---|---|---|---|
+| tt | 28.41 | 1.30 | 2.56 | 10.89 | 13.66 | 56.82 | 42.20 |
+| ss | 29.40 | 1.52 | 2.84 | 11.53 | 13.66 | 58.95 | 44.02 |
+| ff | 27.44 | 1.13 | 2.29 | 10.61 | 13.66 | 55.13 | 41.06 |
+| sf | 27.21 | 1.29 | 2.24 | 10.92 | 13.66 | 55.31 | 41.33 |
+| fs | 29.90 | 1.87 | 2.98 | 11.64 | 13.66 | 60.06 | 44.31 |
+
+The precharge, write driver, sense amplifier and wire columns are those of the 16-row column. The 8-row column has a 0.70 um precharge load and 13.53 fF of periphery wire.
+
+### Precharge restore
+
+One transient run a corner holds three schematic columns on one set of controls from the spec table's timing, each with its cells, wire, precharge, write driver and sense amplifier, and VCL held at the tap by an ideal source. Two of them write row 0 (one takes BL low, the other BLB) with the word line and WE falling at the late end of their tolerance, float until PRE_B falls and restore. The third starts with both bitlines at 0 V and restores them on a PRE_B of its own that falls with the others. The restore time runs from PRE_B falling through VDD/2 until the bitline rises through 0.95 VDD, and the slowest of the four restores at each corner must be within a quarter of the 6.7 ns PRE_B window, 1675 ps. A write that leaves its cell unwritten fails the run.
+
+The run of `make size` that wrote the committed sizes files took three attempts for each column and gave a 0.89/0.15 um precharge load for 16 rows and 0.70/0.15 um for 8. The restore times in ps are:
+
+| Corner | 16 rows, from 0 V | 16 rows, after a write | 8 rows, from 0 V | 8 rows, after a write |
+|---|---|---|---|---|
+| tt | 1016 | 1036 | 919 | 1036 |
+| ss | 1241 | 1323 | 1119 | 1335 |
+| ff | 827 | 836 | 711 | 805 |
+| sf | 1579 | 1571 | 1492 | 1601 |
+| fs | 841 | 1041 | 716 | 1025 |
 
 ### Rail budget
 
@@ -115,17 +150,21 @@ After a write, when WE and the word line fall, the gate charge of the write driv
 | flip depth | one unselected cell storing Q = 1 on the BL side, with WL at 0 V, VCL at the tap and BLB at VDD, and BL swept from 0 V to -VDD in 1 mV steps | the depth below ground at which Q falls through VDD/2, or VDD for a cell that keeps its data to -VDD |
 | junction bias | the column at rest, with every row storing Q = 1 behind a word line at 0 V, VCL at the tap, PRE_B and SAE at VDD, WE and DIN at 0 V and BLB at VDD, and BL swept from 0 V to -VDD/2 in 5 mV steps | the depth at which the current that the BL source takes reaches 1 % of one cell's read current, or VDD/2 where it stays below that |
 
-The read current is the current that one accessed cell storing Q = 0 on the BL side draws from BL held at VDD, with VCL also at VDD so that the clamp carries nothing. The bound is the lesser of half the flip depth and the junction bias. `judge` takes a measured step as the bitline's negative level in V and returns its margin to the bound in mV, and a step beyond the bound is a miss. A run that prints no figure or a garbled one fails, and so does a run whose cells do not start in the stated state. `sopwise size` does not run the bound yet.
+The read current is the current that one accessed cell storing Q = 0 on the BL side draws from BL held at VDD, with VCL also at VDD so that the clamp carries nothing. The bound is the lesser of half the flip depth and the junction bias. Half the flip depth keeps the unselected cells' access devices far from writing them, and below the junction bias the bitline's junctions change its current balance by under 1 % of a read. The step ends before the next read, because the precharge restores the bitline from it (section "Precharge restore").
 
-`python3 -m sopwise.subground --spec specs/column16.yaml --sizes sizes/column16.yaml --bias default` prints the figures at every corner of the table. On the committed sizes it gave:
+`sopwise size` measures the step in the write of the restore run, as the lowest level of the written bitline between the fall of the word line and the fall of PRE_B, and writes nothing where the step is deeper than its bound. A run that prints no figure or a garbled one fails, and so does a run whose cells do not start in the stated state. `python3 -m sopwise.subground --spec specs/column16.yaml --sizes sizes/column16.yaml --bias default` prints the bound alone.
 
-| Corner | Flip depth (mV) | Read current (uA) | Junction bias (mV) | Bound (mV) | Set by |
-|---|---|---|---|---|---|
-| tt | 887.5 | 137.12 | 394.3 | 394.3 | junction bias |
-| ss | 1121.0 | 73.21 | 320.7 | 320.7 | junction bias |
-| ff | 840.1 | 226.56 | 422.9 | 420.0 | flip depth |
-| sf | 650.1 | 139.96 | 375.6 | 325.0 | flip depth |
-| fs | kept to -VDD, taken as 1620.0 | 78.29 | 327.0 | 327.0 | junction bias |
+The run of `make size` that wrote the committed sizes files gave, in mV:
+
+| Corner | Flip depth | Junction bias, 16 rows | Bound, 16 rows | Step, 16 rows | Step, 8 rows | Bound, 8 rows |
+|---|---|---|---|---|---|---|
+| tt | 887.5 | 394.2 | 394.2 | -42.6 | -74.9 | 412.3 |
+| ss | 1121.0 | 320.0 | 320.0 | -40.2 | -72.8 | 339.0 |
+| ff | 840.1 | 422.9 | 420.0 | -46.4 | -74.9 | 420.0 |
+| sf | 650.1 | 375.6 | 325.0 | -38.5 | -66.9 | 325.0 |
+| fs | kept to -VDD, taken as 1620.0 | 317.7 | 317.7 | -38.9 | -71.6 | 340.9 |
+
+The least margin is 258.1 mV, for 8 rows at sf. The shorter column steps further, because the same charge lands on less capacitance. The read current was 73.21 uA at ss and 226.56 uA at ff.
 
 ### Runs
 
@@ -208,7 +247,7 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 | Block | Drawn size (um) | Area (um2) |
 |---|---|---|
 | sopwise_cell | 2.400 x 5.235 | 12.564 |
-| sopwise_precharge | 2.400 x 5.430 | 13.032 |
+| sopwise_precharge | 2.400 x 6.840 | 16.416 |
 | sopwise_write | 2.400 x 23.400 | 56.160 |
 | sopwise_sense | 2.400 x 28.400 | 68.160 |
 
