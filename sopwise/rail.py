@@ -54,6 +54,11 @@ class Access:
     bitline_low: float
 
 
+def is_number(value):
+    """Return whether value is a finite real number."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def periodic_drop(current, thevenin, decoupling, width, cycle):
     """Return the drop of the rail at the end of each access in the periodic steady state.
 
@@ -121,6 +126,12 @@ def rail_results(corners, figures):
         for access in ACCESSES:
             values = next(runs)
 
+            # refuse a missing or garbled figure
+            for name in ("rail_current", "clamp_vth", "bitline_low"):
+                if not is_number(values.get(name)):
+                    raise RunError(f"the {access} run at {corner.name} gave no number for {name}: "
+                                   f"{values.get(name)!r}")
+
             # refuse a rail that takes no current, which would only widen the room
             if values["rail_current"] <= 0:
                 raise RunError(f"the {access} run at {corner.name} drew {values['rail_current']:g} A "
@@ -138,6 +149,14 @@ def budget(corners, currents, tap, rail, width, cycle, columns=(1, 8)):
     """
     rows = []
     for corner in corners:
+
+        # refuse a missing corner or a figure that is not a number
+        if corner.name not in currents:
+            raise RunError(f"no rail runs at {corner.name}")
+        for name, access in currents[corner.name].items():
+            if not all(is_number(value) for value in (access.current, access.clamp_vth, access.bitline_low)):
+                raise RunError(f"the {name} run at {corner.name} has a figure that is not a number: {access}")
+
         for name, access in currents[corner.name].items():
             for count in columns:
                 drop = periodic_drop(count * access.current, rail.thevenin / count, rail.decoupling * count,
@@ -163,6 +182,17 @@ def budget_table(rows):
 
     The room and its verdict are the worse of the two column counts.
     """
+    # refuse a corner without the one-column row of every access
+    single = {}
+    for row in rows:
+        single.setdefault(row["corner"], set())
+        if row["columns"] == 1:
+            single[row["corner"]].add(row["access"])
+    for corner, found in single.items():
+        missing = [access for access in ACCESSES if access not in found]
+        if missing:
+            raise RunError(f"the rail budget at {corner} has no one-column row of {', '.join(missing)}")
+
     table = {}
     for row in rows:
         entry = table.setdefault(row["corner"], {}).setdefault(row["access"], {})

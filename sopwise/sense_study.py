@@ -1,6 +1,7 @@
 # Sense amplifier offset study
 import argparse
 import csv
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -58,6 +59,7 @@ echo "common_mode_of_vdd = $&ratio"
 .end
 """
 EDGE_NS = 0.05
+READ_FIGURES = ("bl_at_sae", "blb_at_sae", "dout_end", "common_mode_of_vdd")
 
 # Crossings that the five corners leave out
 CROSSINGS = [
@@ -138,6 +140,29 @@ def read_deck(spec, wire_ff, tap=0.9):
         stop=f"{timing.sae.fall * ns - 0.1:g}")
 
 
+def check_reads(corners, results):
+    """Raise StudyError unless the read of a stored 1 at every corner gave every figure and read 1."""
+    corners, results = list(corners), list(results)
+    if len(results) != len(corners):
+        raise StudyError(f"{len(results)} reads for {len(corners)} corners")
+    for corner, figures in zip(corners, results):
+        for name in READ_FIGURES:
+            value = figures.get(name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise StudyError(f"the read at {corner.name} gave no number for {name}: {value!r}")
+
+    # Refuse a common mode from a read that gave the wrong data
+    wrong = [corner.name for corner, figures in zip(corners, results) if figures["dout_end"] < 0.5 * corner.vdd]
+    if wrong:
+        raise StudyError(f"the read of a stored 1 gave DOUT low at {', '.join(wrong)}")
+
+    # Refuse bitlines the wrong way round, because the cell storing 1 pulls BLB
+    swapped = [corner.name for corner, figures in zip(corners, results)
+               if figures["bl_at_sae"] <= figures["blb_at_sae"]]
+    if swapped:
+        raise StudyError(f"the read of a stored 1 left BL at or below BLB at SAE at {', '.join(swapped)}")
+
+
 def common_mode(args):
     """Print the common mode of BL and BLB at SAE in a schematic read at every corner."""
     try:
@@ -156,16 +181,11 @@ def common_mode(args):
         corners = list(spec.corners)
         jobs = [{"deck_text": read_deck(spec, wire[corner.name]["wire_ff"]), "folder": folder / corner.name,
                  "corner": corner, "includes": netlists,
-                 "expect": ("bl_at_sae", "blb_at_sae", "dout_end", "common_mode_of_vdd")} for corner in corners]
+                 "expect": READ_FIGURES} for corner in corners]
         results = run_decks(jobs, args.cores)
-    except (SizingError, RunError, OSError) as error:
+        check_reads(corners, results)
+    except (SizingError, RunError, StudyError, OSError) as error:
         print(f"sense study: {error}", file=sys.stderr)
-        return 1
-
-    # Refuse a common mode from a read that gave the wrong data
-    wrong = [corner.name for corner, figures in zip(corners, results) if figures["dout_end"] < 0.5 * corner.vdd]
-    if wrong:
-        print(f"sense study: the read of a stored 1 gave DOUT low at {', '.join(wrong)}", file=sys.stderr)
         return 1
     print("| Corner | BL at SAE (V) | BLB at SAE (V) | Common mode of VDD | DOUT at the end (V) |")
     print("|---|---|---|---|---|")

@@ -4,7 +4,10 @@ from pathlib import Path
 import pytest
 
 from sopwise import sense_study
+from sopwise.ngspice import Corner, run_deck
 from sopwise.spec import read_spec
+
+TT = Corner("tt", "tt", 1.8, 27)
 
 VALUES = "row,where,value,unit,netlist\n"
 
@@ -65,3 +68,107 @@ def test_common_mode_of_a_wrong_read_fails(tmp_path, monkeypatch, capsys):
     status = sense_study.main(["--common-mode", "--work", str(tmp_path)])
     assert status == 1
     assert "gave DOUT low at sf" in capsys.readouterr().err
+
+
+# Common mode of the read
+
+SS = Corner("ss", "ss", 1.62, 125)
+
+# Stand-ins for the blocks of the read deck: the precharge drives BL and BLB
+# along straight lines through the given levels at the rise of SAE, so that a
+# read at any other time gives other levels, and the sense amplifier's DOUT
+# follows VDD.
+STUBS = """* stand-ins for the blocks of the read deck
+.subckt sopwise_cell BL BLB WL VCL VDD VSS
+rq q VSS 1e6
+rqb qb VSS 1e6
+.ends
+.subckt sopwise_precharge BL BLB PRE_B VDD VSS
+vbl BL VSS pwl(0 1.62 {sae}n {bl} {stop}n {bl_stop})
+vblb BLB VSS pwl(0 1.62 {sae}n {blb} {stop}n {blb_stop})
+.ends
+.subckt sopwise_sense BL BLB SAE DOUT VDD VSS
+edout DOUT VSS VDD VSS 1
+.ends
+"""
+
+
+def stub_read(tmp_path, bl, blb):
+    """Run the read deck of the 16-row table at ss on the stand-ins; return its figures."""
+    spec = read_spec(Path("specs/column16.yaml"))
+    sae = spec.timing.sae.rise * 1e9
+    stop = spec.timing.sae.fall * 1e9 - 0.1
+    stubs = tmp_path / "stubs.spice"
+    stubs.write_text(STUBS.format(sae=f"{sae:g}", stop=f"{stop:g}", bl=bl, blb=blb, bl_stop=bl - 0.5,
+                                  blb_stop=blb - 0.3))
+    deck = sense_study.read_deck(spec, 1.2)
+    return run_deck(deck, tmp_path / "read", SS, includes=[stubs], expect=sense_study.READ_FIGURES)
+
+
+def test_common_mode_against_given_levels(tmp_path):
+    print("BL at 1.50 V and BLB at 0.45 V as SAE rises at ss give a common mode of 0.6019 VDD")
+    figures = stub_read(tmp_path, 1.50, 0.45)
+    print(f"BL {figures['bl_at_sae']:.4f} V, BLB {figures['blb_at_sae']:.4f} V, "
+          f"common mode {figures['common_mode_of_vdd']:.4f} of VDD")
+    # (1.50 V + 0.45 V) / (2 x 1.62 V) = 1.95 / 3.24 = 0.60185
+    assert figures["bl_at_sae"] * 1e3 == pytest.approx(1500.0, abs=1.0)
+    assert figures["blb_at_sae"] * 1e3 == pytest.approx(450.0, abs=1.0)
+    assert figures["common_mode_of_vdd"] == pytest.approx(0.60185, abs=5e-4)
+    assert figures["dout_end"] * 1e3 == pytest.approx(1620.0, abs=1.0)
+    sense_study.check_reads([SS], [figures])
+
+
+def read_figures(bl=1.77, blb=0.40, dout=1.8, vdd=1.8):
+    return {"bl_at_sae": bl, "blb_at_sae": blb, "dout_end": dout, "common_mode_of_vdd": (bl + blb) / (2 * vdd)}
+
+
+@pytest.mark.parametrize("figures, fault", [
+    (read_figures(bl=0.40, blb=1.77), "BL at or below BLB at SAE at tt"),
+    (read_figures(bl=0.90, blb=0.90), "BL at or below BLB at SAE at tt"),
+    (read_figures(dout=0.899), "gave DOUT low at tt"),
+])
+def test_wrong_read_fails(figures, fault):
+    print(f"a read of a stored 1 with {figures} fails: {fault}")
+    with pytest.raises(sense_study.StudyError, match=fault):
+        sense_study.check_reads([TT], [figures])
+
+
+def test_read_just_right_is_kept():
+    print("a read with BL 1 mV above BLB and DOUT 1 mV above VDD/2 is kept")
+    sense_study.check_reads([TT], [read_figures(bl=0.901, blb=0.900, dout=0.901)])
+
+
+@pytest.mark.parametrize("name, value", [("blb_at_sae", None), ("bl_at_sae", float("nan")),
+                                         ("common_mode_of_vdd", "0.6"), ("dout_end", float("inf"))])
+def test_garbled_read_figure_fails(name, value):
+    print(f"a read figure {name} of {value!r} fails")
+    figures = read_figures()
+    figures[name] = value
+    with pytest.raises(sense_study.StudyError, match=f"no number for {name}"):
+        sense_study.check_reads([TT], [figures])
+
+
+def test_missing_read_figure_or_corner_fails():
+    print("a read without blb_at_sae, and a corner without a read, fail")
+    figures = read_figures()
+    del figures["blb_at_sae"]
+    with pytest.raises(sense_study.StudyError, match="no number for blb_at_sae"):
+        sense_study.check_reads([TT], [figures])
+    with pytest.raises(sense_study.StudyError, match="1 reads for 2 corners"):
+        sense_study.check_reads([TT, SS], [read_figures()])
+
+
+@pytest.mark.parametrize("fault", ["swapped", "missing", "nan"])
+def test_common_mode_command_refuses_a_bad_read(tmp_path, monkeypatch, capsys, fault):
+    print(f"the common-mode command refuses a {fault} read at sf with status 1")
+    monkeypatch.setattr(sense_study, "netlist_block", lambda name, sizes, folder: Path(folder) / f"{name}.spice")
+    bad = {"swapped": read_figures(bl=0.40, blb=1.77), "nan": read_figures(bl=float("nan"))}.get(fault)
+    if fault == "missing":
+        bad = read_figures()
+        del bad["bl_at_sae"]
+    monkeypatch.setattr(sense_study, "run_decks",
+                        lambda jobs, count=None: [dict(bad if job["corner"].name == "sf" else read_figures())
+                                                  for job in jobs])
+    status = sense_study.main(["--common-mode", "--work", str(tmp_path)])
+    assert status == 1
+    assert "at sf" in capsys.readouterr().err

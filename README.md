@@ -104,7 +104,7 @@ Every accessed row draws current from VCL for the whole word-line pulse. The siz
 
 ΔV = I × R_th × (1 − e^(−t_WL/τ)) / (1 − e^(−T/τ)), with τ = R_th × C_dec,
 
-from the table's tap resistance and decoupling capacitance, word-line width and cycle. It does so for one column and for eight columns on one ladder with eight times the capacitance and an eighth of the resistance. VCL at the end of each access must stay 100 mV above the clamp's saturation edge, VDD less the clamp threshold at the access's own bias. The step prints the room at every corner and stores it with each access's current and bitline level at the end of the pulse, and it does not stop on it. A run whose rail draws no current fails.
+from the table's tap resistance and decoupling capacitance, word-line width and cycle. It does so for one column and for eight columns on one ladder with eight times the capacitance and an eighth of the resistance. VCL at the end of each access must stay 100 mV above the clamp's saturation edge, VDD less the clamp threshold at the access's own bias. The step prints the room at every corner and stores it with each access's current and bitline level at the end of the pulse, and it does not stop on it. A run whose rail draws no current or gives a figure that is not a number fails, and so does a budget that lacks an access at a corner.
 
 ### Runs
 
