@@ -212,8 +212,8 @@ def typical_column(paths, sizes, tmp_path_factory):
 def test_held_level_against_the_dc_write_level(paths, typical_column, tmp_path):
     print("the level each bitline is held at when the word line falls against the DC level run at tt")
     figures, _load, _heights, _pitch = typical_column
-    level = run_deck(periphery.LEVEL_DECK.format(tap=0.9), tmp_path, CORNERS["tt"],
-                     includes=[paths["cell"], paths["write"]], expect=("write_level_v",))["write_level_v"]
+    job = periphery.write_jobs([CORNERS["tt"]], paths, tmp_path, 0.9)[0]
+    level = run_deck(**job)["write_level_v"]
     assert figures["held_bl_v"] * 1e3 == pytest.approx(level * 1e3, abs=2.0)
     assert figures["held_blb_v"] * 1e3 == pytest.approx(level * 1e3, abs=2.0)
 
