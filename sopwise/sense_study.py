@@ -31,8 +31,9 @@ VARIANTS = {
 
 # Read of one row of a column on the schematic, for the common mode at SAE
 # Row 0 stores 1 and reads; the other rows store 0 with their word lines off.
-# VCL is an ideal source at 0.9 VDD, a stand-in for the ladder, and each
-# bitline carries the met1 wire estimate of the sizing step.
+# VCL is an ideal source at 0.9 VDD, a stand-in for the ladder, the write
+# driver is at rest, and each bitline carries the sizing step's met1 wire
+# estimate over the rows and the periphery.
 READ_DECK = """* sopwise schematic read of a {rows}-row column
 .param supply={{vdd}}
 vdd vdd 0 {{supply}}
@@ -46,6 +47,7 @@ voff wloff 0 0
 cwire_bl bl 0 {wire}f
 cwire_blb blb 0 {wire}f
 xprecharge bl blb pre_b vdd vss sopwise_precharge
+xwrite bl blb vss vss vdd vss sopwise_write
 xsense bl blb sae dout vdd vss sopwise_sense
 .ic {states}
 .control
@@ -125,14 +127,14 @@ def run_corner(folder, corner, cores):
 
 
 def read_deck(spec, wire_ff, tap=0.9):
-    """Return the deck of a one-row read of the spec table's column."""
+    """Return the deck of a one-row read of the spec table's column; wire_ff is each bitline's wire."""
     timing = spec.timing
     cells = [f"xrow{row} bl blb {'wl0' if row == 0 else 'wloff'} vcl vdd vss sopwise_cell" for row in range(spec.rows)]
     states = " ".join(f"v(xrow{row}.q)={'{supply}' if row == 0 else 0} v(xrow{row}.qb)={0 if row == 0 else '{supply}'}"
                       for row in range(spec.rows))
     ns = 1e9
     return READ_DECK.format(
-        rows=spec.rows, tap=tap, cells="\n".join(cells), states=states, wire=f"{spec.rows * wire_ff:.3f}",
+        rows=spec.rows, tap=tap, cells="\n".join(cells), states=states, wire=f"{wire_ff:.3f}",
         pre_rise=f"{timing.pre_b.rise * ns:g}", pre_end=f"{timing.pre_b.rise * ns + EDGE_NS:g}",
         wl_rise=f"{timing.word_line.rise * ns:g}", wl_high=f"{timing.word_line.rise * ns + EDGE_NS:g}",
         wl_fall=f"{timing.word_line.fall * ns:g}", wl_low=f"{timing.word_line.fall * ns + EDGE_NS:g}",
@@ -168,8 +170,9 @@ def common_mode(args):
     try:
         spec = read_spec(args.spec)
         data = yaml.safe_load(Path(args.sizes).read_text())
-        wire = data["bitline"]["corners"]
-        blocks = {name: read_block_sizes(args.sizes, name) for name in ("precharge", "sense")}
+        loads = data["bitline"]["corners"]
+        wire = {name: spec.rows * entry["row_wire_ff"] + entry["periphery_wire_ff"] for name, entry in loads.items()}
+        blocks = {name: read_block_sizes(args.sizes, name) for name in ("precharge", "write", "sense")}
         cell = read_cell_sizes(args.sizes)
     except (SpecError, SizesError, KeyError, TypeError, OSError, yaml.YAMLError) as error:
         print(f"sense study: {error}", file=sys.stderr)
@@ -179,7 +182,7 @@ def common_mode(args):
         netlists = [netlist_block("sopwise_cell", cell, folder)]
         netlists += [netlist_block(f"sopwise_{name}", sizes, folder) for name, sizes in blocks.items()]
         corners = list(spec.corners)
-        jobs = [{"deck_text": read_deck(spec, wire[corner.name]["wire_ff"]), "folder": folder / corner.name,
+        jobs = [{"deck_text": read_deck(spec, wire[corner.name]), "folder": folder / corner.name,
                  "corner": corner, "includes": netlists,
                  "expect": READ_FIGURES} for corner in corners]
         results = run_decks(jobs, args.cores)

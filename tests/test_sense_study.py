@@ -41,12 +41,13 @@ def test_missing_or_garbled_values_fail(tmp_path, text, message):
 def test_read_deck_places_every_row():
     print("the read deck places one cell a row, with only row 0 on its word line and storing 1")
     spec = read_spec(Path("specs/column16.yaml"))
-    deck = sense_study.read_deck(spec, 1.2)
+    deck = sense_study.read_deck(spec, 33.16)
     cells = [line for line in deck.splitlines() if line.startswith("xrow")]
     assert len(cells) == 16
     assert [line.split()[3] for line in cells].count("wl0") == 1
     assert "v(xrow0.q)={supply} v(xrow0.qb)=0" in deck and "v(xrow15.q)=0" in deck
-    assert "cwire_bl bl 0 19.200f" in deck
+    assert "cwire_bl bl 0 33.160f" in deck and "cwire_blb blb 0 33.160f" in deck
+    assert "xwrite bl blb vss vss vdd vss sopwise_write" in deck
     assert "meas tran bl_at_sae find v(bl) at=1.8n" in deck
 
 
@@ -86,6 +87,9 @@ rqb qb VSS 1e6
 .subckt sopwise_precharge BL BLB PRE_B VDD VSS
 vbl BL VSS pwl(0 1.62 {sae}n {bl} {stop}n {bl_stop})
 vblb BLB VSS pwl(0 1.62 {sae}n {blb} {stop}n {blb_stop})
+.ends
+.subckt sopwise_write BL BLB DIN WE VDD VSS
+rwe WE VSS 1e6
 .ends
 .subckt sopwise_sense BL BLB SAE DOUT VDD VSS
 edout DOUT VSS VDD VSS 1
@@ -172,3 +176,25 @@ def test_common_mode_command_refuses_a_bad_read(tmp_path, monkeypatch, capsys, f
     status = sense_study.main(["--common-mode", "--work", str(tmp_path)])
     assert status == 1
     assert "at sf" in capsys.readouterr().err
+
+
+def test_common_mode_reads_the_whole_column_wire(tmp_path, monkeypatch):
+    print("the common-mode command loads each bitline with the wire of 16 rows and of the periphery, in fF")
+    import yaml
+    made = []
+    monkeypatch.setattr(sense_study, "netlist_block",
+                        lambda name, sizes, folder: made.append(name) or Path(folder) / f"{name}.spice")
+    decks = {}
+
+    def run_decks(jobs, count=None):
+        decks.update({job["corner"].name: job["deck_text"] for job in jobs})
+        return [read_figures(vdd=job["corner"].vdd) for job in jobs]
+    monkeypatch.setattr(sense_study, "run_decks", run_decks)
+    assert sense_study.main(["--common-mode", "--work", str(tmp_path)]) == 0
+    assert sorted(made) == ["sopwise_cell", "sopwise_precharge", "sopwise_sense", "sopwise_write"]
+    loads = yaml.safe_load(Path("sizes/column16.yaml").read_text())["bitline"]["corners"]
+    for corner, entry in loads.items():
+        wire = 16 * entry["row_wire_ff"] + entry["periphery_wire_ff"]
+        # 16 x 1.2196 fF of rows and 13.662 fF over the periphery come to 33.176 fF
+        assert wire == pytest.approx(33.176, abs=0.01)
+        assert f"cwire_bl bl 0 {wire:.3f}f" in decks[corner]
