@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list, and so is the sizing front end of step 2 (spec table, corner list, ngspice runner, equation sizing, bitline capacitance and rail budget). Step 3 adds the precharge, the write driver and the sense amplifier with its offset bench and the layout check of its substrate ring. The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding is therefore still open.
+This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list, and so is the sizing front end of step 2 (spec table, corner list, ngspice runner, equation sizing, bitline capacitance and rail budget). Step 3 adds the precharge, the write driver and the sense amplifier with its offset bench and the layout check of its substrate ring, and the repairs of the third review add the whole column's bitline load, the precharge restore and the write step to the sizing step. The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding of the first two reviews is therefore still open. Where a row gives a figure that signoff does not simulate again, it names the test that holds the figure against a hand calculation or a second simulation, or says that none does.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ The figures in the failing cases of the first review come from the reviewers' ha
      - Every accessed cell draws rail current for the whole word-line pulse. With a small decoupling capacitor and a high tap resistance, the periodic drop at the end of a count read reaches about 0.8 V, so VCL leaves the saturated-load regime and the count levels follow the rail. A write draws more.
      - serious
      - The rail budget uses the periodic end-of-access drop for the heaviest access (a write, and a count right after a write) at every corner, for one column and for eight. Word lines are pulsed for 1 ns. VCL must stay 100 mV above the saturation edge, and the decoupling capacitor is part of the area model.
-     - Partly. The sizing step (`sopwise size`) evaluates the budget at every corner for a write, a two-row count of 1 and a count of 2, for one column and for eight on one ladder. It takes each access's rail current from ngspice on the schematic cell with an ideal VCL at the default tap and the bitline load of the column, and the tap's 7 kOhm and 2 pF from the spec table, which are the plan's estimate until the ladder is built. sizes/column16.yaml stores the figures of the run it records. There the least room above the saturation edge is 341.6 mV (a write at ff, 268.1 uA and a 253.5 mV drop), against the 100 mV needed. The one-input count with the clamp row is not in the budget, because the clamp row is not built. Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
+     - Partly. The sizing step (`sopwise size`) evaluates the budget at every corner for a write, a two-row count of 1 and a count of 2, for one column and for eight on one ladder. It takes each access's rail current from ngspice on the schematic cell with an ideal VCL at the default tap and the bitline load of the column, and the tap's 7 kOhm and 2 pF from the spec table, which are the plan's estimate until the ladder is built. sizes/column16.yaml stores the figures of the run it records. There the least room above the saturation edge is 341.6 mV (a write at ff, 268.1 uA and a 253.5 mV drop), against the 100 mV needed. tests/test_rail.py holds the drop and the current units against hand calculations for one and eight columns, the write current against one clamp run alone, and the count levels, clamp thresholds and count currents at tt against a second simulation of its own. Since the repairs of the third review the count runs carry the whole column's load (R17). The one-input count with the clamp row is not in the budget, because the clamp row is not built. Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
    * - R2. The count comparators have no input headroom
      - At sf, -40 C and 1.62 V the PMOS threshold is near 1.0 V while counts 1 and 2 sit near 0.53 V and 0.31 V. A PMOS input pair then has under 20 mV of overdrive at VTH1 and little or none at VTH2, so the latches decide on their offsets.
      - serious
@@ -41,7 +41,7 @@ The figures in the failing cases of the first review come from the reviewers' ha
      - A sense amplifier input device at half width adds 0.1 V to 0.4 V of systematic offset. Against a settled differential of 1.2 V to 1.44 V the sense margin goal still passes, so the fault entry catches nothing.
      - serious
      - The binding row sense_offset_sys holds the offset of the extracted sense amplifier on nominal devices within 10 mV at every corner, and the fault entry points at that row.
-     - Partly. benches/offset.spice measures the offset by a trim search at 0.61 VDD, the common mode of a schematic read of the 16-row column, and the row sense_offset_sys runs from it on the extracted sense amplifier at every corner. The fault sense_half_width draws one input device at half width in the sizes file. In the signoff stage of the pinned CI run in the CI budget page, the extracted sense amplifier gives -0.93 mV to 0.63 mV on nominal devices, and with the fault planted -47.7 mV at ff and -10.1 mV to -47.7 mV over the five corners, all outside the row's 10 mV. On the schematic the half-width offset reaches -22.22 mV only at ff and stays within 10 mV at the other four corners, because the tail's fall couples through the input devices' gate capacitance against the current mismatch (study *Offset of the sense amplifier against its latch sizes*, section "The half-width fault"). The square-law estimate of 0.1 V to 0.4 V therefore does not hold for this latch, and the test that compares it with the bench is a listed miss.
+     - Partly. benches/offset.spice measures the offset by a trim search at 0.61 VDD, the common mode of a schematic read of the 16-row column, and the row sense_offset_sys runs from it on the extracted sense amplifier at every corner. The fault sense_half_width draws one input device at half width in the sizes file. In the signoff stage of the pinned CI run in the CI budget page, the extracted sense amplifier gives -0.93 mV to 0.63 mV on nominal devices, and with the fault planted -47.7 mV at ff and -10.1 mV to -47.7 mV over the five corners, all outside the row's 10 mV. On the schematic the half-width offset reaches -22.22 mV only at ff and stays within 10 mV at the other four corners, because the tail's fall couples through the input devices' gate capacitance against the current mismatch (study *Offset of the sense amplifier against its latch sizes*, section "The half-width fault"). The square-law estimate of 0.1 V to 0.4 V therefore does not hold for this latch, and the test that compares it with the bench, tests/test_periphery.py::test_half_width_offset_against_square_law, is a listed miss. signoff simulates the extracted figures again on every run.
    * - R6. The sense margin compares a worst corner with tt
      - The least bitline differential of the five corners was divided by an offset sigma taken at tt only, so a corner with a larger offset was never compared with its own differential.
      - serious
@@ -98,7 +98,7 @@ A second review of the plan raised four cases. It gave no severities, so the one
      - With weights 1, 1 and inputs 1, 0 only one word line rises, so one cell pulls BLB down against its own clamp alone. That is the ratio of a count of 2, and GE2 reports 2 where the count is 1. The first count_decode row varied only the data of two raised rows, so it did not see this.
      - serious
      - The clamp row sopwise_clamp, two clamp nfets on the input DWL, is raised with the word lines in a count whose two inputs hold exactly one 1, so that every count with a raised row has two clamps on each bitline (*sopwise architecture*, section "The column"). count_decode and count_decode_mc of the specification now name all 16 combinations of inputs and weights. The clamp row is sized on its own (R13).
-     - The study "Count with one input low" (run by benches/study_count_inputs.sh on the sizes of sizes/column16.yaml, tt, schematic, ideal sources) confirms the case. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. The clamp row is not built or simulated yet. The count study of step 4 sizes it, and the count bench of step 6 runs count_decode over all 16 combinations.
+     - The study "Count with one input low" (run by benches/study_count_inputs.sh on the sizes of sizes/column16.yaml, tt, schematic, ideal sources) confirms the case. BLB ends the word-line pulse at 0.369 V both for inputs 1, 0 and for a count of 2, and at 0.631 V for a count of 1 with both rows raised. No test holds these levels against a hand calculation, and the count study of step 4 replaces them. The clamp row is not built or simulated yet. The count study of step 4 sizes it, and the count bench of step 6 runs count_decode over all 16 combinations.
      - open
      - None beyond the specification.
    * - Case 2. Counts on eight columns
@@ -157,3 +157,39 @@ The plan answered case 1 with the clamp row, one timing set for all corners, cou
      - minor
      - Every tap capacitor is sized from its C-V at the tap's own voltage at ff and sf, -40 C, and the largest move is held by a row of the project's own.
      - Open. The ladder of step 4 adds the C-V sizing of the tap capacitors with its ladder bench, and the array count bench of step 7 adds the row on the largest move.
+
+Findings of the third review
+----------------------------
+
+The third round of *Design review of the column plan* read main at commit f47f44a with simulations of the extracted blocks, rendered layouts and eighteen deliberate slips in a copy of the sizing code. This table covers R17 to R20, the findings on the sizing step. R21 to R28 belong to the repairs of the periphery and the track plan and to the count study, and are not covered here. The figures in the last column come from the run of `make size` that wrote the committed sizes/column16.yaml and sizes/column8.yaml, which every CI run reproduces, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R17. The bitline load is counted from the cells alone
+     - A charge measurement on the extracted column at sf gave 28.0 fF for 16 cells, 37.6 fF with the precharge and write driver and 44.9 fF with the sense amplifier too, while the sizing step used 27.2 fF for the precharge, the rail runs and the wire.
+     - serious
+     - The sizing step measures the whole column's load at every corner: one row's devices and wire times the row count, the larger BL or BLB capacitance of each periphery block at rest, and the wire over the periphery's modelled height. The precharge equation, the restore runs, the rail runs and the common-mode read all use it. The clamp row is not built, so it is not in the load yet.
+     - The load at the precharge level is 55.31 fF at sf for 16 rows and 41.33 fF for 8 (55.13 to 60.06 fF and 41.06 to 44.31 fF over the corners). tests/test_column.py::test_column_load_against_a_charge_measurement holds both against the charge that lowers BL by 20 mV at sf, within 2 % (55.28 fF and 41.67 fF in its run, against 55.31 fF and 41.71 fF from the same netlists, whose 8-row column carries the 16-row column's 0.89 um precharge). tests/test_bitline.py::test_device_capacitance_hand_value holds one row's devices against the model's junction and overlap parameters in fF, tests/test_column.py::test_load_table_hand_sum the sum and the wire in fF, and tests/test_column.py::test_block_height_matches_the_drawn_block the height model against the committed abstracts. The figure is small-signal and on the schematic. It is 10 fF above the review's 44.9 fF, most of it in the sense amplifier, whose isolation devices join the latch nodes to the bitline at the precharge level and let them go as it falls. No extracted column is built yet to compare with.
+   * - R18. The precharge size is reported without a simulation, and misses its claim at sf
+     - A square-law size claimed a restore from 0 V within a quarter of the PRE_B window (1.7 ns), but the extracted column at sf took 2.21 ns to 0.9 VDD and 2.57 ns to 0.95 VDD.
+     - serious
+     - One transient run a corner writes both bitlines of the schematic column through the write driver, floats them until PRE_B falls and restores them, and restores a second column from 0 V. The slowest of the four restores to 0.95 VDD must be within a quarter of the PRE_B window with both edges at their tolerance ends (1675 ps). The sizing step widens the load until every corner meets it, six attempts at most, and writes nothing otherwise.
+     - The committed precharge loads grow from 0.42 um to 0.89 um for 16 rows and 0.70 um for 8, in three attempts each. The slowest restore is 1579 ps at sf for 16 rows and 1601 ps at sf for 8 rows. tests/test_size.py holds a restore 0.1 ps either side of 1675 ps and the growth of the load, tests/test_column.py a restore just either side of its time for each of the four bitlines and the slowest corner in both orders, and tests/test_column.py::test_restore_against_a_lumped_load holds the restore at tt against the precharge alone on the column's load as two capacitors (1016 ps against 1160 ps, within 25 %).
+   * - R19. The bitline steps below ground after a write
+     - When WE and the word line fall, BL stepped from about +48 mV to about -61 mV at fs on the extracted column (-63 to -73 mV over the corners) and floated until precharge.
+     - minor
+     - The step is measured at every corner in the write of the restore run and held within a bound: the lesser of half the depth at which an unselected cell flips through its access device and the forward bias at which the bitline's junctions carry 1 % of a read current. The precharge restores the bitline from the step before the next read.
+     - The step is -38.5 to -46.4 mV for 16 rows and -66.9 to -74.9 mV for 8, against bounds of 317.7 to 420.0 mV, so the least margin is 258.1 mV (8 rows at sf). tests/test_size.py holds a step 0.1 mV either side of its bound and the deeper bitline in both orders, tests/test_column.py::test_step_against_the_enable_device_charge holds the step at tt against the charge of the devices whose gates fall (105.0 mV against 91.5 mV, within 30 %), and tests/test_subground.py holds the flip depth, read current and junction bias against second simulations. Two hand estimates of tests/test_subground.py, the flip depth and the read current by the square law, are listed misses.
+   * - R20. The sizing tests do not guard the reported figures
+     - Fourteen of eighteen slips of the sizing code (a factor of 2, a swapped corner pick, a swapped bitline, a wrong start state, a wrong unit) passed every test, and the bitline capacitance tests passed at twice the value.
+     - serious
+     - Every reported figure gets the house tests in its own unit: a case just past each limit, both orders where a worst is picked, a missing or garbled input that fails, and one point against a hand calculation or a second simulation.
+     - tests/test_bitline.py compares in fF. tests/test_periphery.py holds the write trip against a slow BL ramp and the written verdict at VDD/2, and the level run now fails when the cell does not start holding Q. tests/test_cellsize.py holds the thresholds against a DC sweep and k' against the drain current, and refuses garbled operating points. tests/test_rail.py holds the count runs and the eight-column budget, tests/test_sense_study.py the common mode against given levels, tests/test_lef.py the LEF writer's obstructions, and tests/test_spec.py a supply outside 1.62 V to 1.98 V. Slips of the review's kinds were planted one at a time in scratch copies during this work (24 in the write, operating-point and bitline code, 58 in the rail, common-mode and LEF code), and each made at least one test fail. The review's own eighteen slips were not run here and are left to the next review.
+
