@@ -196,17 +196,23 @@ def flip_depth(corner, figures):
             raise RunError(f"{corner.name}: Q started at {stored:.3f} V in the disturb run ({name}), "
                            f"not high, so the run is refused")
 
-    # Take the crossing or the kept data, never both
-    flipped, kept = "flip_bl_v" in figures, "flip_kept" in figures
-    if flipped == kept:
-        raise RunError(f"{corner.name}: the disturb run printed {'both' if flipped else 'neither'} "
-                       f"flip_bl_v and flip_kept")
-    if kept:
-        figure(corner, figures, "flip_kept")
-        return corner.vdd, True
-    level = figure(corner, figures, "flip_bl_v")
-    if not -corner.vdd - FLIP_STEP <= level < 0:
-        raise RunError(f"{corner.name}: flip_bl_v = {level:g} V lies outside the sweep from 0 V to -VDD")
+    return crossing(corner, figures, "disturb", "flip_bl_v", "flip_kept", corner.vdd, FLIP_STEP, "-VDD")
+
+
+def crossing(corner, figures, run, crossed, kept, depth, step, end):
+    """Return (depth in V of a sweep's crossing, whether the sweep kept on to depth without one).
+
+    The run prints either the crossing's level or that it kept, never both.
+    """
+    found, held = crossed in figures, kept in figures
+    if found == held:
+        raise RunError(f"{corner.name}: the {run} run printed {'both' if found else 'neither'} {crossed} and {kept}")
+    if held:
+        figure(corner, figures, kept)
+        return depth, True
+    level = figure(corner, figures, crossed)
+    if not -depth - step <= level < 0:
+        raise RunError(f"{corner.name}: {crossed} = {level:g} V lies outside the sweep from 0 V to {end}")
     return -level, False
 
 
@@ -238,18 +244,8 @@ def junction_bias(corner, figures, threshold, rows):
         raise RunError(f"{corner.name}: the bitline drew {start:g} A at 0 V, not below the threshold of "
                        f"{threshold:g} A")
 
-    # Take the crossing or the kept current, never both
-    crossed, kept = "junction_bl_v" in figures, "junction_kept" in figures
-    if crossed == kept:
-        raise RunError(f"{corner.name}: the column run printed {'both' if crossed else 'neither'} "
-                       f"junction_bl_v and junction_kept")
-    if kept:
-        figure(corner, figures, "junction_kept")
-        return corner.vdd / 2, True
-    level = figure(corner, figures, "junction_bl_v")
-    if not -corner.vdd / 2 - JUNCTION_STEP <= level < 0:
-        raise RunError(f"{corner.name}: junction_bl_v = {level:g} V lies outside the sweep from 0 V to -VDD/2")
-    return -level, False
+    return crossing(corner, figures, "column", "junction_bl_v", "junction_kept", corner.vdd / 2, JUNCTION_STEP,
+                    "-VDD/2")
 
 
 def bound(flip, junction):
