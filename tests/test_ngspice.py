@@ -135,3 +135,12 @@ def test_shared_folder_is_refused(tmp_path):
     jobs = [{"deck_text": DIVIDER, "folder": tmp_path / "same", "corner": TT}] * 2
     with pytest.raises(RunError, match="same folder"):
         run_decks(jobs)
+
+
+def test_runs_use_the_sign_off_behaviour_and_iteration_limits(tmp_path):
+    print("every run starts with ngbehavior=hsa and one thread, and bounds its iterations by count")
+    run_deck(DIVIDER, tmp_path / "run", TT, expect=("mid_v",))
+    init = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in init and "set num_threads=1" in init
+    options = [line for line in (tmp_path / "run" / "run.sp").read_text().splitlines() if line.startswith(".options")]
+    assert options == [".options itl1=2000 itl2=2000 itl4=100 gminsteps=10 srcsteps=10"]
