@@ -41,23 +41,28 @@ class Corner:
 
 
 def model_lines(corner):
-    """Return the deck lines that load the kit's models at a corner."""
+    """Return the deck lines that load the kit's models at a corner.
+
+    The lines are those of the corner's section of the kit's library, with
+    every include given its full path. A .lib call of the section would make
+    ngspice read every section's model files, about 4 s a run, where the
+    section's own files take 0.2 s.
+    """
     library = kit.kit_file(kit.CORNERS_FILE)
-    if corner.passives == "nominal":
-        return [f".lib {library} {corner.process}"]
-    if corner.passives not in kit.PASSIVE_FILES:
+    if corner.passives != "nominal" and corner.passives not in kit.PASSIVE_FILES:
         raise RunError(f"corner {corner.name}: passives {corner.passives!r} is not one of "
                        f"nominal, {', '.join(kit.PASSIVE_FILES)}")
-
-    # Write the section out with the passive corner swapped in, because the
-    # kit's library pairs its passive corners with typical devices only.
     sections = kit.read_library(library)
     if corner.process not in sections:
         raise RunError(f"corner {corner.name}: {library} has no section {corner.process}")
+
+    # Swap in a passive corner, because the kit's library pairs its passive
+    # corners with typical devices only
+    swaps = kit.PASSIVE_FILES.get(corner.passives, ())
     lines = []
     swapped = False
     for line in sections[corner.process]:
-        for nominal, other in kit.PASSIVE_FILES[corner.passives]:
+        for nominal, other in swaps:
             if nominal in line:
                 line = line.replace(nominal, other)
                 swapped = True
@@ -66,10 +71,10 @@ def model_lines(corner):
             lines.append(f".include {library.parent / words[1].strip(chr(34) + chr(39))}")
         elif words and words[0].lower() == ".lib":
             raise RunError(f"corner {corner.name}: section {corner.process} calls another section, "
-                           "which the runner cannot swap passives in")
+                           "which the runner cannot write out")
         elif words and words[0].startswith("."):
             lines.append(line)
-    if not swapped:
+    if swaps and not swapped:
         raise RunError(f"corner {corner.name}: section {corner.process} names no nominal passive file to swap")
     return lines
 

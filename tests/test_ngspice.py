@@ -144,3 +144,35 @@ def test_runs_use_the_sign_off_behaviour_and_iteration_limits(tmp_path):
     assert "set ngbehavior=hsa" in init and "set num_threads=1" in init
     options = [line for line in (tmp_path / "run" / "run.sp").read_text().splitlines() if line.startswith(".options")]
     assert options == [".options itl1=2000 itl2=2000 itl4=100 gminsteps=10 srcsteps=10"]
+
+
+def test_nominal_corner_writes_out_its_section():
+    print("a nominal corner loads its section's files by full path, with no .lib call")
+    header = corner_header(Corner("sf", "sf", 1.62, -40))
+    assert ".lib " not in header
+    assert "parameters_fet_sf.spice" in header and "parameters_res_nom.spice" in header
+    assert all(line.split()[1].startswith("/") for line in header.splitlines() if line.startswith(".include"))
+
+
+def test_written_section_matches_the_library_call(tmp_path):
+    print("an nfet's threshold and gm at sf agree to 1e-9 between the written section and a .lib call")
+    import os
+    import subprocess
+    from sopwise import cellsize, kit
+    corner = Corner("sf", "sf", 1.62, -40)
+    job = cellsize.operating_point_job(corner, tmp_path / "written")
+    written = run_deck(**job)
+
+    # Run the same deck through the kit's own .lib call
+    folder = tmp_path / "called"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text((tmp_path / "written" / ".spiceinit").read_text())
+    lines = job["deck_text"].splitlines()
+    deck = [lines[0], f".lib {kit.kit_file(kit.CORNERS_FILE)} sf", ".temp -40", ".param vdd=1.62"] + lines[1:]
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), check=False)
+    called = parse_figures(result.stdout)
+    for name in ("vthn", "gmn", "vthp", "gmp"):
+        assert called[name] == pytest.approx(written[name], rel=1e-9, abs=0.0)
+        assert abs(called[name]) > 1e-6

@@ -168,7 +168,7 @@ The least margin is 258.1 mV, for 8 rows at sf. The shorter column steps further
 
 ### Runs
 
-Every simulation goes through one runner (sopwise/ngspice.py). It runs ngspice in batch mode with one thread in a folder of its own, with the kit's compatibility mode set, and runs as many at once as the process has cores. Each run is bounded by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), never by seconds. A run fails, with its log kept in build/size/DESIGN, where ngspice exits with an error or prints an error line, a measure fails, a figure line holds no number, or an expected figure is not printed. A corner with high or low passives loads its section of the kit's library with the resistor and capacitor files of that passive corner.
+Every simulation goes through one runner (sopwise/ngspice.py). It runs ngspice in batch mode with one thread in a folder of its own, with the kit's compatibility mode set, and runs as many at once as the process has cores. Each run is bounded by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), never by seconds. A run fails, with its log kept in build/size/DESIGN, where ngspice exits with an error or prints an error line, a measure fails, a figure line holds no number, or an expected figure is not printed. Every run loads its corner's section of the kit's library as the section's own lines, with full include paths and, for a corner with high or low passives, the resistor and capacitor files of that passive corner swapped in. A `.lib` call of the section would give the same figures (tests/test_ngspice.py) but makes ngspice read the model files of every section, which took about 4 s of each run.
 
 ## The spec table
 
