@@ -281,4 +281,4 @@ Six deliberate test bugs in tests/faults are planted by signoff in copies of the
 
 benches/snm.spice forces one storage node at a time through a series resistor with both bitlines and the word line at the supply, and writes the two transfer curves. Its post script (`python3 -m sopwise.snm`) prints read_snm_mv, the side of the largest square in the smaller lobe of the butterfly, and read_snm_eq2_mv, the root-sum of the high and low noise margins at the unity-gain points of the same curves (*Read stability and power analysis of a proposed novel 8 transistor static random access memory cell in 45 nm technology*, section 4.1).
 
-benches/offset.spice drives BL and BLB of sopwise_sense from ideal sources at 0.61 VDD plus and minus half an input differential, raises SAE at 1.8 ns and reads DOUT at 3.9 ns. It first checks that DOUT reads 0 at -400 mV and 1 at +400 mV, and prints no figure when either end is wrong, and then bisects 13 times and prints offset_mv, the differential at which DOUT changes, to 0.1 mV. A positive offset means BL must stand that much above BLB to read 1. The common mode of 0.61 VDD was that of BL and BLB as SAE rises in a schematic read of a 16-row column, `python3 -m sopwise.sense_study --common-mode` (0.603 to 0.630 VDD over the five corners in its run of 2026-12-25 in the tree of commit 231bc53, with VCL held at 0.9 VDD by an ideal source and the wire of the rows alone). On the whole column's load (section "Column load"), with the write driver at rest in the read, the same command now gives 0.611 to 0.623 VDD at tt, ff and sf but 0.725 at ss and 0.715 at fs, where BLB has fallen only to 0.73 V and 0.70 V when SAE rises. The bench still runs at 0.61 VDD, which is listed in signoff/pending until the offset is taken at the common mode the latch sees. The rows sense_offset_sys (nominal devices), sense_offset and sense_offset_mean (sigma and mean of 30 fixed-seed samples at every corner) run from it.
+benches/offset.spice drives BL and BLB of sopwise_sense from ideal sources at 0.61 VDD plus and minus half an input differential, raises SAE at 1.8 ns and reads DOUT at 3.9 ns. It first checks that DOUT reads 0 at -400 mV and 1 at +400 mV, and prints no figure when either end is wrong, and then bisects 13 times and prints offset_mv, the differential at which DOUT changes, to 0.1 mV. A positive offset means BL must stand that much above BLB to read 1. The common mode of 0.61 VDD was that of BL and BLB as SAE rises in a schematic read of a 16-row column, `python3 -m sopwise.sense_study --common-mode` (0.603 to 0.630 VDD over the five corners in its run of 2026-12-25 in the tree of commit 231bc53, with VCL held at 0.9 VDD by an ideal source and the wire of the rows alone). On the whole column's load (section "Column load"), with the write driver at rest in the read, the same command in its run of 2026-12-25 in the tree of commit 7c8aa9b gives 0.611 to 0.623 VDD at tt, ff and sf but 0.725 at ss and 0.715 at fs, where BLB has fallen only to 0.73 V and 0.70 V when SAE rises. The bench still runs at 0.61 VDD, which is listed in signoff/pending until the offset is taken at the common mode the latch sees. The rows sense_offset_sys (nominal devices), sense_offset and sense_offset_mean (sigma and mean of 30 fixed-seed samples at every corner) run from it.

@@ -20,6 +20,18 @@ The common mode of 0.61 VDD comes from a schematic read of a 16-row column, `pyt
 
 The read is not on the extracted column, which a later issue builds, and the clamp rail is ideal there.
 
+Since then the sizing step measures the whole column's load, and the read deck carries the wire over the periphery as well as the rows, and the write driver at rest. The same command on that load, run on 2026-12-25 in the tree of commit 7c8aa9b, gives:
+
+| Corner | BL at SAE (V) | BLB at SAE (V) | Common mode of VDD | DOUT at the end (V) |
+|---|---|---|---|---|
+| tt | 1.793 | 0.448 | 0.623 | 1.800 |
+| ss | 1.623 | 0.727 | 0.725 | 1.620 |
+| ff | 1.964 | 0.480 | 0.617 | 1.980 |
+| sf | 1.624 | 0.357 | 0.611 | 1.620 |
+| fs | 1.619 | 0.698 | 0.715 | 1.620 |
+
+At ss and fs BLB has not fallen far when SAE rises, so the read's common mode lies near 0.72 VDD there, above the bench's 0.61 VDD. The offset rows were not run again at that common mode, and signoff/pending lists the gap.
+
 ## Results
 
 | Case | Input pair (um) | Pull-ups (um) | Corner | Offset, nominal (mV) | Sigma, 30 samples (mV) | Mean (mV) |
