@@ -161,7 +161,7 @@ The plan answered case 1 with the clamp row, one timing set for all corners, cou
 Findings of the third review
 ----------------------------
 
-The third round of *Design review of the column plan* read main at commit f47f44a with simulations of the extracted blocks, rendered layouts and eighteen deliberate slips in a copy of the sizing code. This table covers R17 to R20, the findings on the sizing step. R21 to R28 belong to the repairs of the periphery and the track plan and to the count study, and are not covered here. The figures in the last column come from the run of `make size` that wrote the committed sizes/column16.yaml and sizes/column8.yaml, which every CI run reproduces, unless the row names another run.
+The third round of *Design review of the column plan* read main at commit f47f44a with simulations of the extracted blocks, rendered layouts and eighteen deliberate slips in a copy of the sizing code. This table covers R17 to R20, the findings on the sizing step. R21 to R28 belong to the repairs of the periphery and the track plan and to the count study, and are not covered here. The figures in the last column come from the runs of `make size` in the tree of commit 9e860d4 that wrote the committed sizes/column16.yaml and sizes/column8.yaml, which every CI run reproduces, unless the row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,7 @@ The bitline load is that of the whole column, taken on the schematic netlists at
 
 The figure is a small-signal load at the precharge level. The charge that lowers BL of the 16-row and 8-row columns by 20 mV at sf agrees with it within 0.1 % (tests/test_column.py). Over a full swing the sense amplifier's part falls, because the isolation devices turn off as the bitline falls below their threshold.
 
-The run of `make size` that wrote the committed sizes files gave these loads of one bitline in fF:
+The runs of `make size` in the tree of commit 9e860d4 that wrote the committed sizes files gave these loads of one bitline in fF. CI sizes both columns again on every run and fails if a figure differs from the committed one.
 
 | Corner | 16 cells | Precharge | Write driver | Sense amplifier | Periphery wire | Column of 16 rows | Column of 8 rows |
 |---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The precharge, write driver, sense amplifier and wire columns are those of the 1
 
 One transient run a corner holds three schematic columns on one set of controls from the spec table's timing, each with its cells, wire, precharge, write driver and sense amplifier, and VCL held at the tap by an ideal source. Two of them write row 0 (one takes BL low, the other BLB) with the word line and WE falling at the late end of their tolerance, float until PRE_B falls and restore. The third starts with both bitlines at 0 V and restores them on a PRE_B of its own that falls with the others. The restore time runs from PRE_B falling through VDD/2 until the bitline rises through 0.95 VDD, and the slowest of the four restores at each corner must be within a quarter of the 6.7 ns PRE_B window, 1675 ps. A write that leaves its cell unwritten fails the run.
 
-The run of `make size` that wrote the committed sizes files took three attempts for each column and gave a 0.89/0.15 um precharge load for 16 rows and 0.70/0.15 um for 8. The restore times in ps are:
+The same runs took three attempts for each column and gave a 0.89/0.15 um precharge load for 16 rows and 0.70/0.15 um for 8. The restore times in ps are:
 
 | Corner | 16 rows, from 0 V | 16 rows, after a write | 8 rows, from 0 V | 8 rows, after a write |
 |---|---|---|---|---|
@@ -154,7 +154,7 @@ The read current is the current that one accessed cell storing Q = 0 on the BL s
 
 `sopwise size` measures the step in the write of the restore run, as the lowest level of the written bitline between the fall of the word line and the fall of PRE_B, and writes nothing where the step is deeper than its bound. A run that prints no figure or a garbled one fails, and so does a run whose cells do not start in the stated state. `python3 -m sopwise.subground --spec specs/column16.yaml --sizes sizes/column16.yaml --bias default` prints the bound alone.
 
-The run of `make size` that wrote the committed sizes files gave, in mV:
+The same runs gave, in mV:
 
 | Corner | Flip depth | Junction bias, 16 rows | Bound, 16 rows | Step, 16 rows | Step, 8 rows | Bound, 8 rows |
 |---|---|---|---|---|---|---|
