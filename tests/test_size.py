@@ -352,3 +352,17 @@ def test_deeper_write_step_is_judged(tmp_path, monkeypatch, order):
     status, out = run_size(tmp_path, spec)
     assert status == 1
     assert not out.exists()
+
+
+def test_write_step_above_ground_is_within_its_bound(tmp_path, monkeypatch):
+    print("a bitline that stays at +10 mV after the write has no step, so the margin is the whole 40 mV bound")
+    spec = table(tmp_path)
+    snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
+    steps = {"step_bl_v": 0.010, "step_blb_v": 0.010}
+    fake_runs(monkeypatch, snm, bound_mv=40.0,
+              column={(f"column_{attempt}", corner): steps for attempt in range(1, size.PRECHARGE_ATTEMPTS + 1)
+                      for corner in ("tt", "sf")})
+    status, out = run_size(tmp_path, spec)
+    assert status == 0
+    step = yaml.safe_load(out.read_text())["write_step"]["corners"]["sf"]
+    assert (step["lowest_mv"], step["margin_mv"]) == (10.0, 40.0)
