@@ -176,17 +176,17 @@ The third round of *Design review of the column plan* read main at commit f47f44
      - A charge measurement on the extracted column at sf gave 28.0 fF for 16 cells, 37.6 fF with the precharge and write driver and 44.9 fF with the sense amplifier too, while the sizing step used 27.2 fF for the precharge, the rail runs and the wire.
      - serious
      - The sizing step measures the whole column's load at every corner: one row's devices and wire times the row count, the larger BL or BLB capacitance of each periphery block at rest, and the wire over the periphery's modelled height. The precharge equation, the restore runs, the rail runs and the common-mode read all use it. The clamp row is not built, so it is not in the load yet.
-     - The load at the precharge level is 55.31 fF at sf for 16 rows and 41.33 fF for 8 (55.13 to 60.06 fF and 41.06 to 44.31 fF over the corners). tests/test_column.py::test_column_load_against_a_charge_measurement holds both against the charge that lowers BL by 20 mV at sf, within 2 % (55.28 fF and 41.67 fF in its run, against 55.31 fF and 41.71 fF from the same netlists, whose 8-row column carries the 16-row column's 0.89 um precharge). tests/test_bitline.py::test_device_capacitance_hand_value holds one row's devices against the model's junction and overlap parameters in fF, tests/test_column.py::test_load_table_hand_sum the sum and the wire in fF, and tests/test_column.py::test_block_height_matches_the_drawn_block the height model against the committed abstracts. The figure is small-signal and on the schematic. It is 10 fF above the review's 44.9 fF, most of it in the sense amplifier, whose isolation devices join the latch nodes to the bitline at the precharge level and let them go as it falls. No extracted column is built yet to compare with.
+     - The load at the precharge level is 55.31 fF at sf for 16 rows and 41.33 fF for 8 (55.13 to 60.06 fF and 41.06 to 44.31 fF over the corners). tests/test_column.py::test_column_load_against_a_charge_measurement holds both against the charge that lowers BL by 20 mV at sf, within 2 % (55.28 fF and 41.67 fF in its run in the tree of commit 48db70e, against 55.31 fF and 41.71 fF from the same netlists, whose 8-row column carries the 16-row column's 0.89 um precharge). tests/test_bitline.py::test_device_capacitance_hand_value holds one row's devices against the model's junction and overlap parameters in fF, tests/test_column.py::test_load_table_hand_sum the sum and the wire in fF, and tests/test_column.py::test_block_height_matches_the_drawn_block the height model against the committed abstracts. The figure is small-signal and on the schematic. It is 10 fF above the review's 44.9 fF, most of it in the sense amplifier, whose isolation devices join the latch nodes to the bitline at the precharge level and let them go as it falls. No extracted column is built yet to compare with.
    * - R18. The precharge size is reported without a simulation, and misses its claim at sf
      - A square-law size claimed a restore from 0 V within a quarter of the PRE_B window (1.7 ns), but the extracted column at sf took 2.21 ns to 0.9 VDD and 2.57 ns to 0.95 VDD.
      - serious
      - One transient run a corner writes both bitlines of the schematic column through the write driver, floats them until PRE_B falls and restores them, and restores a second column from 0 V. The slowest of the four restores to 0.95 VDD must be within a quarter of the PRE_B window with both edges at their tolerance ends (1675 ps). The sizing step widens the load until every corner meets it, six attempts at most, and writes nothing otherwise.
-     - The committed precharge loads grow from 0.42 um to 0.89 um for 16 rows and 0.70 um for 8, in three attempts each. The slowest restore is 1579 ps at sf for 16 rows and 1601 ps at sf for 8 rows. tests/test_size.py holds a restore 0.1 ps either side of 1675 ps and the growth of the load, tests/test_column.py a restore just either side of its time for each of the four bitlines and the slowest corner in both orders, and tests/test_column.py::test_restore_against_a_lumped_load holds the restore at tt against the precharge alone on the column's load as two capacitors (1016 ps against 1160 ps, within 25 %).
+     - The committed precharge loads grow from 0.42 um to 0.89 um for 16 rows and 0.70 um for 8, in three attempts each. The slowest restore is 1579 ps at sf for 16 rows and 1601 ps at sf for 8 rows. tests/test_size.py holds a restore 0.1 ps either side of 1675 ps and the growth of the load, tests/test_column.py a restore just either side of its time for each of the four bitlines and the slowest corner in both orders, and tests/test_column.py::test_restore_against_a_lumped_load holds the restore at tt against the precharge alone on the column's load as two capacitors (1016 ps against 1160 ps in the same run, within 25 %).
    * - R19. The bitline steps below ground after a write
      - When WE and the word line fall, BL stepped from about +48 mV to about -61 mV at fs on the extracted column (-63 to -73 mV over the corners) and floated until precharge.
      - minor
      - The step is measured at every corner in the write of the restore run and held within a bound: the lesser of half the depth at which an unselected cell flips through its access device and the forward bias at which the bitline's junctions carry 1 % of a read current. The precharge restores the bitline from the step before the next read.
-     - The step is -38.5 to -46.4 mV for 16 rows and -66.9 to -74.9 mV for 8, against bounds of 317.7 to 420.0 mV, so the least margin is 258.1 mV (8 rows at sf). tests/test_size.py holds a step 0.1 mV either side of its bound and the deeper bitline in both orders, tests/test_column.py::test_step_against_the_enable_device_charge holds the step at tt against the charge of the devices whose gates fall (105.0 mV against 91.5 mV, within 30 %), and tests/test_subground.py holds the flip depth, read current and junction bias against second simulations. Two hand estimates of tests/test_subground.py, the flip depth and the read current by the square law, are listed misses.
+     - The step is -38.5 to -46.4 mV for 16 rows and -66.9 to -74.9 mV for 8, against bounds of 317.7 to 420.0 mV, so the least margin is 258.1 mV (8 rows at sf). tests/test_size.py holds a step 0.1 mV either side of its bound and the deeper bitline in both orders, tests/test_column.py::test_step_against_the_enable_device_charge holds the step at tt against the charge of the devices whose gates fall (105.0 mV against 91.5 mV in the same run, within 30 %), and tests/test_subground.py holds the flip depth, read current and junction bias against second simulations. Two hand estimates of tests/test_subground.py, the flip depth and the read current by the square law, are listed misses.
    * - R20. The sizing tests do not guard the reported figures
      - Fourteen of eighteen slips of the sizing code (a factor of 2, a swapped corner pick, a swapped bitline, a wrong start state, a wrong unit) passed every test, and the bitline capacitance tests passed at twice the value.
      - serious
