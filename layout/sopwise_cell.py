@@ -124,7 +124,11 @@ def draw(sizes, folder):
     gate2 = gate1 + shift
 
     # place the word-line and VDD via pads
+    # The word-line li spans both the contact and the pad's mcon, with the
+    # contact's end enclosure on each side, because long inverter gates can
+    # push the contact past the mcon.
     pad_x = bitline + M1_WIDTH + M1_SPACE + VIA_PAD_HALF_WIDTH
+    word_li = (min(gate1 - PAD_END, pad_x - CONTACT_HALF), max(gate1 + PAD_END, pad_x + CONTACT_HALF))
 
     # place the cross-coupling contacts
     inner = [gate2 + device.contact for device in lower]
@@ -194,7 +198,7 @@ def draw(sizes, folder):
     shapes.half(POLY, gate1 - short1 // 2, clamp_y + clamp.width, gate1 + short1 // 2, access_y)
     shapes.half(LICON, gate1 - CONTACT_HALF, word_y - CONTACT_HALF, gate1 + CONTACT_HALF, word_y + CONTACT_HALF)
     shapes.add(NPC, 0, 0, width, word_y + CONTACT_HALF + NPC_ENCLOSURE)
-    shapes.half(LI, gate1 - PAD_END, word_y - CONTACT_HALF, pad_x + CONTACT_HALF, word_y + CONTACT_HALF)
+    shapes.half(LI, word_li[0], word_y - CONTACT_HALF, word_li[1], word_y + CONTACT_HALF)
     shapes.half(MCON, pad_x - CONTACT_HALF, word_y - CONTACT_HALF, pad_x + CONTACT_HALF, word_y + CONTACT_HALF)
     shapes.half(MET1, pad_x - VIA_PAD_HALF_WIDTH, word_y - VIA_PAD_HALF_HEIGHT,
                 pad_x + VIA_PAD_HALF_WIDTH, word_y + VIA_PAD_HALF_HEIGHT)

@@ -168,6 +168,36 @@ def test_storage_node_labels_sit_on_the_bitline_side(base_cell):
     assert (labels["Q"].x < labels["QB"].x) == (bitline["BL"] < bitline["BLB"])
 
 
+@pytest.mark.parametrize("pull_down, pull_up, contact_right_of_pad", [
+    ((0.93, 0.15), (0.42, 0.17), False),
+    ((0.93, 0.5), (1.68, 0.5), True),
+])
+def test_word_line_contact_keeps_its_li_enclosure(tmp_path, pull_down, pull_up, contact_right_of_pad):
+    print(f"pull-down {pull_down} and pull-up {pull_up}: the word-line licon keeps 80 nm of li at both ends")
+    gds = build_cell(tmp_path, dict(BASE_SIZES, pull_down=pull_down, pull_up=pull_up))
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(sopwise_cell.CELL)
+    li = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI))).merged()
+
+    # take the lowest licons and the mcons on their row
+    licons = [shape.bbox() for shape in top.shapes(layout.layer(*kit.LICON)).each()]
+    word = sorted((box for box in licons if box.bottom == min(box.bottom for box in licons)), key=lambda box: box.left)
+    mcons = sorted((shape.bbox() for shape in top.shapes(layout.layer(*kit.MCON)).each()
+                    if shape.bbox().bottom == word[0].bottom), key=lambda box: box.left)
+    assert len(word) == 2 and len(mcons) == 2
+
+    # the left contact lies on the expected side of its via pad
+    assert (word[0].center().x > mcons[0].center().x) == contact_right_of_pad
+
+    # each licon lies inside its li with 80 nm at both ends, on a piece of 0.0561 um2 or more
+    for box in word:
+        piece = li.interacting(db.Region(box))
+        assert piece.count() == 1
+        assert (db.Region(box.enlarged(80, 0)) - piece).is_empty()
+        assert piece.area() * (layout.dbu ** 2) >= 0.0561 - 1e-9
+
+
 # LEF
 
 CELL_NETLIST = """** sch_path: sopwise_cell.sch
