@@ -164,7 +164,11 @@ class Plan:
             raise LayoutError("the VDD lane comes closer to the ring than the li spacing")
 
         # place the tail right of the inner lane
-        self.tail_x = self.inner_lane[1] + POLY_TO_DIFF + tail.reach
+        # Move the tail right in a wide block, where the inputs' drain rows
+        # would come within the li spacing of its drain row.
+        drain = max(self.middle - devices[role].contact for role in ("input_bl", "input_blb"))
+        self.tail_x = max(self.inner_lane[1] + POLY_TO_DIFF + tail.reach,
+                          drain + CONTACT + LI_SPACE - tail.contact)
         if self.tail_x + tail.reach > self.diff_high:
             raise not_fitting(tail, f"its diffusion reaches {self.tail_x + tail.reach} nm, past the ring's "
                                  f"diffusion spacing at {self.diff_high} nm, beside the two latch lanes")
@@ -298,6 +302,13 @@ def draw_half(half, spec, plan, devices, ntap, tail):
     half.add(LI, plan.outer_contact - CONTACT_HALF, rows["pad_contact"] - CONTACT_HALF,
              max(plan.inner_contact, drain) + CONTACT_HALF, rows["pad_contact"] + CONTACT_HALF)
     half.column(drain, rows["pad_contact"], rows["input"] + first.width + LI_PAST_DIFF)
+
+    # fill the notch between the pad's li and the drain row's
+    # A wider cell moves the input's drain row away from the lane's contact,
+    # and a gap narrower than the li spacing then opens beside the join.
+    near, far = sorted((own, drain))
+    if 0 < far - near - CONTACT < LI_SPACE:
+        half.add(LI, near + CONTACT_HALF, rows["pad_contact"], far - CONTACT_HALF, rows["pad_contact"] + PAD_END)
 
     # join the tail's drain row to the input's source row
     # The join widens only past the li spacing from the tail's source row.

@@ -316,6 +316,24 @@ def test_sense_follows_a_wider_cell(tmp_path):
     assert lefts == [0, 470, 1230, 1990, 2460]
 
 
+
+# With 0.15 um inputs the BLB half's drain row meets the li of its lane
+# contact at a width of 2680 nm, and a gap narrower than the li spacing
+# opens between them up to 3010 nm. From 3020 nm the drain rows come within
+# the li spacing of the tail's drain row unless the tail moves right. 3140 nm
+# is the widest cell drawn with every cell length at 0.15 or 0.5 um.
+@pytest.mark.parametrize("width", [2400, 2680, 2690, 3010, 3020, 3140])
+def test_latch_node_li_keeps_its_spacing_as_the_cell_widens(tmp_path, width):
+    print(f"a cell {width} nm wide with short inputs leaves no li gap below the li spacing")
+    middle = width // 2
+    tracks = {"width": width, "VSS": [(0, 140), (width - 140, width)], "BL": [(450, 590)],
+              "VCL": [(middle - 70, middle + 70)], "BLB": [(width - 590, width - 450)]}
+    gds = build(tmp_path, dict(TRIAL, input_bl=(3.22, 0.15), input_blb=(3.22, 0.15)), tracks)
+    layout, top = read_top(gds)
+    li = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI))).merged()
+    assert li.space_check(kit.LI_SPACE).is_empty()
+
+
 @pytest.mark.parametrize("role, size, complaint", [
     ("tail", (3220, 300), "device sopwise_sense_tail .* does not fit"),
     ("latch_p", (1610, 700), "device sopwise_sense_latch_p .* does not fit"),
