@@ -62,6 +62,7 @@ The blocks are these:
 | sopwise_precharge | bitline loads and equaliser | layout/sopwise_precharge.py | lef/sopwise_precharge.lef |
 | sopwise_write | write driver | layout/sopwise_write.py | lef/sopwise_write.lef |
 | sopwise_sense | latch sense amplifier | layout/sopwise_sense.py | lef/sopwise_sense.lef |
+| sopwise_clamp | clamp row | none yet, it has a schematic only | none |
 
 To add a block, give it a schematic generator in sopwise/schematic.py (an entry of BLOCKS) and a layout script layout/BLOCK.py with the two commands `devices SIZES LIST` and `draw SIZES DEVICES OUTPUT [SUBCELLS]`, then add its name to BLOCKS in the Makefile. A block built from other blocks names their netlists and layouts as prerequisites in the Makefile and in layout/layout.mk. The LEF takes its ports from the block's .subckt and PININFO lines in the schematic netlist.
 
@@ -77,61 +78,75 @@ sopwise size specs/column16.yaml --rows 16 --bias default
 
 The table is read first, and a bad table, a `--rows` that differs from the table's row count or a bias that the table does not list stops the tool with one message before any simulation runs. The step then runs these stages, printing its progress:
 
-1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, sizes the pull-down from the square-law read condition (beta ratio) and the pull-up from the write condition (pull-up ratio) at the worst corner of each, and refuses a size that the layout cannot draw.
+1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, and works out the least beta ratio from the square-law read condition and the largest pull-up ratio from the write condition, at the worst corner of each. It records both ratios, but it takes the sizes of the cell's pull-down, pull-up, access and clamp devices and of the clamp row from the count rule (below).
 2. It types out and netlists the cell schematic at those sizes.
-3. It measures the capacitance that one row puts on a bitline, from the device models by an AC run on one cell with its word line off, and adds a wire estimate for a met1 bitline of the row pitch between two grounded met1 neighbours at the least space. The wire estimate uses the met1 coefficients of the kit's Magic technology file, and the row pitch comes from a model of the drawn cell whose device widths stack up its height.
-4. It sizes the precharge, the write driver and the sense amplifier from their equations (below), the precharge first on the load of the cells alone.
-5. It netlists the periphery, measures the load of the whole column (below) and sizes the precharge again from its equation on that load, until the equation asks for no wider load.
+3. It measures the capacitance that one row puts on a bitline, from the device models by an AC run on one cell with its word line off, and adds a wire estimate for a met1 bitline of the row pitch between two grounded met1 neighbours at the least space. The wire estimate uses the met1 coefficients of the kit's Magic technology file. The row pitch comes from a model of the drawn cell, 3.045 um plus the widths of the clamp, access, pull-down and pull-up devices that its layout script stacks up its height.
+4. It sizes the precharge and the sense amplifier from their equations (below), the precharge first on the load of the cells alone, and takes the write driver's enable and data devices from the count rule. The write driver's equation still runs, and its figures are recorded. A periphery size that the layout cannot draw stops the tool.
+5. It netlists the periphery and the clamp row, measures the load of the whole column (below) and sizes the precharge again from its equation on that load, until the equation asks for no wider load.
 6. It writes a row of the schematic column through the write driver at every corner, floats the bitlines until PRE_B falls and restores them, and restores a column whose bitlines start at 0 V. Where a restore is slower than its time at any corner, it widens the precharge by the slowest restore's share of its time and 5 %, and tries again, six attempts at most.
 7. It bounds the step below ground that the write leaves on the written bitline (section "Sub-ground step").
 8. It runs benches/snm.spice on the cell and benches/offset.spice on the sense amplifier on the schematic at every corner, the write driver's level and write-trip runs, and the rail-current runs of the rail budget on the column's load.
-9. It writes sizes/DESIGN.yaml only if every row that the built blocks measure holds at every corner, the write driver writes the cell with a positive margin, the precharge restores in time and the write step stays within its bound at every corner. Otherwise it names each miss, its corner and the distance to its limit, and writes nothing.
+9. It runs the two-row count sequence on the schematic column, with VCL fed through the table's tap resistance and decoupling, at every corner in both phases of the supply square, and fits the thresholds of the two comparators (section "Count levels").
+10. It writes sizes/DESIGN.yaml only if every row that the built blocks measure holds at every corner, the write driver writes the cell with a positive margin, the precharge restores in time, the write step stays within its bound at every corner, the least count margin is at least the table's count_margin and every cell keeps its data through the count sequence. Otherwise it names each miss, its corner and the distance to its limit, and writes nothing.
 
-The rows read_snm, read_snm_eq2 and sense_offset_sys are measured by the blocks built so far. The tool lists the other binding rows of the table as not measured yet. Stretch rows and mismatch rows are not confirmed by the sizing step.
+The count rule gives the sizes of the devices that set the count levels, the disturb of the counted rows and the write. The study *Count levels with mismatch* chose it, and it lives in sopwise/count.py. The hand equations of the cell and of the write driver still run and are recorded in the sizes file, but they no longer set a size.
 
-The sizes file records the sizes of every block, the bias, the equation figures of every corner, the bitline load of a row, of each periphery block and of the column at every corner, the block heights, the write steps with their bounds, the restore times, the rail budget, the write driver's margins, the worst corner and figure of each confirmed row, and the command that made it.
+| Device | Width/length (um) |
+|---|---|
+| cell access | 1.26/0.42 |
+| cell pull-up | 1.68/0.15 |
+| cell pull-down | 1.26/0.15 |
+| cell clamps | 1.26/0.42 |
+| clamp row | 2.5/0.42 |
+| write driver enable and data | 5.0/0.15 |
+
+The rows read_snm, read_snm_eq2 and sense_offset_sys are measured by the blocks built so far. The tool lists the other binding rows of the table as not measured yet. The count stage takes its limit from the table's row count_margin (50 mV), and the tool still lists that row among those not measured yet. Stretch rows and mismatch rows are not confirmed by the sizing step.
+
+The sizes file records the sizes of every block and of the clamp row, the bias, the hand equations' ratios and the device figures of every corner (section equations), the bitline load of a row, of each periphery block, of the clamp row and of the column at every corner, the row pitch and the block heights, the write steps with their bounds, the restore times, the rail budget, the write driver's margins, the count rule with the figures of the count stage (section count), the worst corner and figure of each confirmed row, and the command that made it. Its section periphery_equations names what set the write driver (sized_by is "count rule").
 
 ### Periphery equations
 
 | Block | Rule | Worst corner of the committed sizes |
 |---|---|---|
 | sopwise_precharge | each load, saturated, restores the column's bitline from 0 V to VDD within a quarter of the time that PRE_B is low, 6.7 ns with both PRE_B edges 50 ps inward: W/L = C VDD / (t kp/2 (VDD − \|Vtp\|)²). The equaliser takes the load's size. The transient restore then sets the size (section "Precharge restore"). | sf |
-| sopwise_write | the two series nfets of each bitline, in deep triode, hold the bitline at 0.1 VDD or less while the written row's clamp and the cell's pull-up feed it, each as a saturated device: W/L = 2 I / (kn (VDD − Vtn) 0.1 VDD) | fs |
+| sopwise_write | set by the count rule, with the enable and data devices at 5.0/0.15 um. The equation still runs, and its least aspect is recorded. In it the two series nfets of each bitline, in deep triode, hold the bitline at 0.1 VDD or less while the written row's clamp and the cell's pull-up feed it, each as a saturated device, so W/L = 2 I / (kn (VDD − Vtn) 0.1 VDD). | fs, of the recorded equation |
 | sopwise_sense | the input pair takes 80 % of the sigma target of the row sense_offset by Pelgrom's law, W L = (A / σ)², at a latch length of 0.25 um with A = 7.19 mV um. The latch pull-ups are half as wide at the same length, the tail is as wide as the pair at the least length, the isolation devices are 0.84/0.15 um. | none, from the table's 10 mV |
 
-The latch length and A come from the study *Offset of the sense amplifier against its latch sizes*, section "The latch length". The write driver's margin is the cell's write-trip voltage (the BL level at which Q falls through VDD/2 in a DC sweep, with WL at VDD and BLB left to the cell and its clamp) less the level at which the driver holds BL with the cell written, on the schematic with VCL held at the tap by an ideal source. The level comes from a transient run in which the cell holds 1 for 1 ns with WE low and the driver then has 5 ns to write it, and a run whose cell does not hold Q above 0.9 VDD before the write fails. The run of `make size DESIGN=column16` on 2026-12-25 that wrote the committed sizes/column16.yaml gave the least margin, 316.9 mV, at fs, where the driver held BL at 50.9 mV against a write trip of 367.8 mV.
+The latch length and A come from the study *Offset of the sense amplifier against its latch sizes*, section "The latch length". The write driver's margin is the cell's write-trip voltage (the BL level at which Q falls through VDD/2 in a DC sweep, with WL at VDD and BLB left to the cell and its clamp) less the level at which the driver holds BL with the cell written, on the schematic with VCL held at the tap by an ideal source. The level comes from a transient run in which the cell holds 1 for 1 ns with WE low and the driver then has 5 ns to write it, and a run whose cell does not hold Q above 0.9 VDD before the write fails. Because the count rule sets the driver, the sizing step judges it by this margin, by the writes of the restore run and by the writes of the count sequence. The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave the least margin, 74.1 mV, at fs in both columns, where the driver held BL at 71.6 mV against a write trip of 145.7 mV. The driver wrote the cell at every corner.
 
 ### Column load
 
-The bitline load is that of the whole column, taken on the schematic netlists at every corner. Each row adds its devices (the AC run of step 3) and its wire, and each periphery block adds the capacitance that an AC run measures on its BL and on its BLB with every bitline at VDD and the block at rest (PRE_B at VDD, WE and DIN at 0 V, SAE at 0 V so that the isolation devices join the latch nodes to the bitlines as in a read). A block counts with the larger of its two bitlines. The wire runs over the rows and over the periphery, whose heights come from a model of each drawn block: a fixed part plus the widths of the devices that its layout script stacks up the column (the fixed parts are 4.17 um for the precharge, 5.5 um for the write driver and 11.24 um for the sense amplifier, those of the drawn blocks). The clamp row is not built, so it is not in the load yet.
+The clamp row sopwise_clamp holds two clamp nfets, from BL and from BLB to VCL, with their gates on DWL. It has a schematic (xschem/sopwise_clamp.sch) and no layout yet, and its sizes are the section clamp_row of the sizes file.
+
+The bitline load is that of the whole column, taken on the schematic netlists at every corner. Each row adds its devices (the AC run of step 3) and its wire. Each periphery block and the clamp row add the capacitance that an AC run measures on their BL and on their BLB with every bitline at VDD and the blocks at rest (PRE_B at VDD, WE and DIN at 0 V, SAE at 0 V so that the isolation devices join the latch nodes to the bitlines as in a read, and DWL at 0 V with VCL at the tap). A block counts with the larger of its two bitlines. The wire runs over the rows, the clamp row and the periphery. The periphery's heights come from a model of each drawn block: a fixed part plus the widths of the devices that its layout script stacks up the column (the fixed parts are 4.17 um for the precharge, 5.5 um for the write driver and 11.24 um for the sense amplifier, those of the drawn blocks). The clamp row is not drawn yet, so the wire runs over one more row of cell pitch for it.
 
 The figure is a small-signal load at the precharge level. The charge that lowers BL of the 16-row and 8-row columns by 20 mV at sf agrees with it within 0.1 % (tests/test_column.py). Over a full swing the sense amplifier's part falls, because the isolation devices turn off as the bitline falls below their threshold.
 
-The runs of `make size` in the tree of commit 9e860d4 that wrote the committed sizes files gave these loads of one bitline in fF. CI sizes both columns again on every run and fails if a figure differs from the committed one.
+The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave a row pitch of 8.505 um and a bitline of 208.145 um for 16 rows and 138.785 um for 8. They gave these loads of one bitline in fF. CI sizes both columns again on every run and fails if a figure differs from the committed one.
 
-| Corner | 16 cells | Precharge | Write driver | Sense amplifier | Periphery wire | Column of 16 rows | Column of 8 rows |
-|---|---|---|---|---|---|---|---|
-| tt | 28.41 | 1.30 | 2.56 | 10.89 | 13.66 | 56.82 | 42.20 |
-| ss | 29.40 | 1.52 | 2.84 | 11.53 | 13.66 | 58.95 | 44.02 |
-| ff | 27.44 | 1.13 | 2.29 | 10.61 | 13.66 | 55.13 | 41.06 |
-| sf | 27.21 | 1.29 | 2.24 | 10.92 | 13.66 | 55.31 | 41.33 |
-| fs | 29.90 | 1.87 | 2.98 | 11.64 | 13.66 | 60.06 | 44.31 |
+| Corner | 16 cells | Precharge | Write driver | Sense amplifier | Clamp row | Periphery wire | Column of 16 rows | Column of 8 rows |
+|---|---|---|---|---|---|---|---|---|
+| tt | 57.034 | 1.916 | 3.078 | 10.888 | 1.550 | 16.789 | 91.255 | 61.913 |
+| ss | 59.785 | 2.642 | 3.408 | 11.531 | 1.717 | 16.789 | 95.873 | 64.933 |
+| ff | 54.338 | 1.722 | 2.754 | 10.610 | 1.386 | 16.789 | 87.599 | 59.619 |
+| sf | 53.740 | 1.969 | 2.684 | 10.919 | 1.350 | 16.789 | 87.451 | 59.698 |
+| fs | 61.209 | 2.784 | 3.581 | 11.641 | 1.804 | 16.789 | 97.808 | 66.126 |
 
-The precharge, write driver, sense amplifier and wire columns are those of the 16-row column. The 8-row column has a 0.70 um precharge load and 13.53 fF of periphery wire.
+The precharge, write driver, sense amplifier, clamp row and wire columns are those of the 16-row column. The 8-row column has the same write driver, sense amplifier and clamp row figures, a 0.97 um precharge load that adds 1.218 fF (ff) to 2.014 fF (fs), and 16.482 fF of periphery wire.
 
 ### Precharge restore
 
-One transient run a corner holds three schematic columns on one set of controls from the spec table's timing, each with its cells, wire, precharge, write driver and sense amplifier, and VCL held at the tap by an ideal source. Two of them write row 0 (one takes BL low, the other BLB) with the word line and WE falling at the late end of their tolerance, float until PRE_B falls and restore. The third starts with both bitlines at 0 V and restores them on a PRE_B of its own that falls with the others. The restore time runs from PRE_B falling through VDD/2 until the bitline rises through 0.95 VDD, and the slowest of the four restores at each corner must be within a quarter of the 6.7 ns PRE_B window, 1675 ps. A write that leaves its cell unwritten fails the run.
+One transient run a corner holds three schematic columns on one set of controls from the spec table's timing, each with its cells, clamp row (DWL at 0 V), wire, precharge, write driver and sense amplifier, and VCL held at the tap by an ideal source. Two of them write row 0 (one takes BL low, the other BLB) with the word line and WE falling at the late end of their tolerance, float until PRE_B falls and restore. The third starts with both bitlines at 0 V and restores them on a PRE_B of its own that falls with the others. The restore time runs from PRE_B falling through VDD/2 until the bitline rises through 0.95 VDD, and the slowest of the four restores at each corner must be within a quarter of the 6.7 ns PRE_B window, 1675 ps. A write that leaves its cell unwritten fails the run.
 
-The same runs took three attempts for each column and gave a 0.89/0.15 um precharge load for 16 rows and 0.70/0.15 um for 8. The restore times in ps are:
+The runs of `make size` on 2026-12-25 that wrote the committed sizes files took four attempts for each column and gave a 1.41/0.15 um precharge load for 16 rows and 0.97/0.15 um for 8. The restore times in ps are:
 
 | Corner | 16 rows, from 0 V | 16 rows, after a write | 8 rows, from 0 V | 8 rows, after a write |
 |---|---|---|---|---|
-| tt | 1016 | 1036 | 919 | 1036 |
-| ss | 1241 | 1323 | 1119 | 1335 |
-| ff | 827 | 836 | 711 | 805 |
-| sf | 1579 | 1571 | 1492 | 1601 |
-| fs | 841 | 1041 | 716 | 1025 |
+| tt | 1085 | 1019 | 1041 | 1069 |
+| ss | 1353 | 1307 | 1282 | 1373 |
+| ff | 879 | 818 | 866 | 875 |
+| sf | 1583 | 1485 | 1584 | 1598 |
+| fs | 1011 | 1065 | 893 | 1095 |
 
 ### Rail budget
 
@@ -141,6 +156,8 @@ Every accessed row draws current from VCL for the whole word-line pulse. The siz
 
 from the table's tap resistance and decoupling capacitance, word-line width and cycle. It does so for one column and for eight columns on one ladder with eight times the capacitance and an eighth of the resistance. VCL at the end of each access must stay 100 mV above the clamp's saturation edge, VDD less the clamp threshold at the access's own bias. The step prints the room at every corner and stores it with each access's current and bitline level at the end of the pulse, and it does not stop on it. A run whose rail draws no current or gives a figure that is not a number fails, and so does a budget that lacks an access at a corner.
 
+The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave the least room for a write at ff, the same in both columns. One column draws 465.57 uA over the 1.3 ns word line, and VCL drops by 566.1 mV to 1.2159 V at the end of the pulse, below the clamp's saturation edge of 1.3045 V. The room there is -88.7 mV, so the budget misses its 100 mV at ff for a write. The write at tt (95.6 mV) and the count of 2 at ff (95.7 mV for 16 rows and 60.8 mV for 8) also fall short of 100 mV. The step prints these rooms and goes on, as above, so the sizes files were written with them.
+
 ### Sub-ground step
 
 After a write, when WE and the word line fall, the gate charge of the write driver's enable device steps the written bitline below ground, where it floats until precharge. The bound that the step is held to at each corner comes from two DC runs on the schematic (sopwise/subground.py):
@@ -148,23 +165,40 @@ After a write, when WE and the word line fall, the gate charge of the write driv
 | Figure | Run | Reading |
 |---|---|---|
 | flip depth | one unselected cell storing Q = 1 on the BL side, with WL at 0 V, VCL at the tap and BLB at VDD, and BL swept from 0 V to -VDD in 1 mV steps | the depth below ground at which Q falls through VDD/2, or VDD for a cell that keeps its data to -VDD |
-| junction bias | the column at rest, with every row storing Q = 1 behind a word line at 0 V, VCL at the tap, PRE_B and SAE at VDD, WE and DIN at 0 V and BLB at VDD, and BL swept from 0 V to -VDD/2 in 5 mV steps | the depth at which the current that the BL source takes reaches 1 % of one cell's read current, or VDD/2 where it stays below that |
+| junction bias | the column at rest with its clamp row, with every row storing Q = 1 behind a word line at 0 V, DWL at 0 V, VCL at the tap, PRE_B and SAE at VDD, WE and DIN at 0 V and BLB at VDD, and BL swept from 0 V to -VDD/2 in 5 mV steps | the depth at which the current that the BL source takes reaches 1 % of one cell's read current, or VDD/2 where it stays below that |
 
 The read current is the current that one accessed cell storing Q = 0 on the BL side draws from BL held at VDD, with VCL also at VDD so that the clamp carries nothing. The bound is the lesser of half the flip depth and the junction bias. Half the flip depth keeps the unselected cells' access devices far from writing them, and below the junction bias the bitline's junctions change its current balance by under 1 % of a read. The step ends before the next read, because the precharge restores the bitline from it (section "Precharge restore").
 
 `sopwise size` measures the step in the write of the restore run, as the lowest level of the written bitline between the fall of the word line and the fall of PRE_B, and writes nothing where the step is deeper than its bound. A run that prints no figure or a garbled one fails, and so does a run whose cells do not start in the stated state. `python3 -m sopwise.subground --spec specs/column16.yaml --sizes sizes/column16.yaml --bias default` prints the bound alone.
 
-The same runs gave, in mV:
+The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave, in mV:
 
-| Corner | Flip depth | Junction bias, 16 rows | Bound, 16 rows | Step, 16 rows | Step, 8 rows | Bound, 8 rows |
-|---|---|---|---|---|---|---|
-| tt | 887.5 | 394.2 | 394.2 | -42.6 | -74.9 | 412.3 |
-| ss | 1121.0 | 320.0 | 320.0 | -40.2 | -72.8 | 339.0 |
-| ff | 840.1 | 422.9 | 420.0 | -46.4 | -74.9 | 420.0 |
-| sf | 650.1 | 375.6 | 325.0 | -38.5 | -66.9 | 325.0 |
-| fs | kept to -VDD, taken as 1620.0 | 317.7 | 317.7 | -38.9 | -71.6 | 340.9 |
+| Corner | Flip depth | Bound, 16 rows | Step, 16 rows | Bound, 8 rows | Step, 8 rows |
+|---|---|---|---|---|---|
+| tt | kept to -VDD, taken as 1800.0 | 386.6 | -34.2 | 406.9 | -84.0 |
+| ss | kept to -VDD, taken as 1620.0 | 290.8 | -24.3 | 315.3 | -70.8 |
+| ff | kept to -VDD, taken as 1980.0 | 429.7 | -46.8 | 446.2 | -95.2 |
+| sf | 1046.3 | 408.2 | -41.1 | 425.3 | -85.6 |
+| fs | kept to -VDD, taken as 1620.0 | 290.8 | -23.1 | 315.9 | -69.0 |
 
-The least margin is 258.1 mV, for 8 rows at sf. The shorter column steps further, because the same charge lands on less capacitance. The read current was 73.21 uA at ss and 226.56 uA at ff.
+The junction bias sets the bound at every corner of both columns. The least margin is 244.5 mV, for 8 rows at ss. The shorter column steps further, because the same charge lands on less capacitance. The read current was 124.88 uA at ss and 354.85 uA at ff.
+
+### Count levels
+
+The count stage runs the two-row count on the schematic column with its rail, on nominal devices at every corner and in both phases of the supply square. One run a corner and phase holds four columns with the table's row count, one for each pair of weights stored in rows 0 and 1. Each column has its cells, clamp row, wire, precharge, write driver and sense amplifier, and a VCL rail of its own (the table's tap through the rail's Thevenin resistance, with its decoupling capacitor). The columns run one sequence of eight cycles, writes of row 2 and counts of rows 0 and 1 with each of the four input pairs, so that every count with a raised row follows a write and the rail's recovery is part of its level. A count that raises one row also raises DWL. VDD carries a 100 mV supply square whose edges lie within the precharge. In the high phase every access sees the corner's VDD, and in the low phase 100 mV less.
+
+The stage reads BLB at the earliest and the latest strobe that the table's word-line and CMP_EN edges allow, 1150 ps and 1350 ps after the word line's 50 % point. A threshold is a ratio of the mean supply over the square, VDD less 50 mV. VTH1 splits counts of 0 from counts of 1 and VTH2 counts of 1 from counts of 2, and each ratio is fitted on a 0.0001 grid to the largest least distance over every level at every corner and phase. The least count margin is the least distance of any level from the threshold that it must clear. The stage also reads the data of rows 0 and 1 after each count, of row 2 after each write and of every row at the end. A node within 10 % of VDD of VDD/2 counts as lost.
+
+The least margin must be at least the limit of the table's row count_margin (50 mV), and every cell must keep its data. Otherwise the step names the miss (count_levels or count_data) and where it lies, and writes nothing. The count section of the sizes file holds the rule, the ratios, the least margin and where it lies, whether every cell kept its data, the strobe times and the square, and for every corner and phase the range of each count's levels, the slowest settling of BLB, the lowest VCL at a strobe, the disturb level of a two-row count of 1 with the lowest high node of its rows, and the rail currents of a count of 2 and of a write.
+
+The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave these ratios of VDD and margins:
+
+| Column | VTH1 | VTH2 | Least margin (mV) | Where |
+|---|---|---|---|---|
+| 16 rows | 0.6678 | 0.2576 | 50.1 | ss, high phase, weights 1 and 1 with inputs 1 and 1 (a count of 2), early strobe |
+| 8 rows | 0.6596 | 0.2569 | 50.8 | ss, high phase, weights 1 and 1 with inputs 1 and 1 (a count of 2), early strobe |
+
+Every cell kept its data in both columns.
 
 ### Runs
 
@@ -222,7 +256,7 @@ biases:
 
 timing:
   cycle: 10 ns
-  word_line: {rise: 1.00 ns, fall: 2.00 ns, tolerance: 50 ps}
+  word_line: {rise: 1.00 ns, fall: 2.30 ns, tolerance: 50 ps}   # long enough for the count strobe at ss
 
 specs:
   - {name: tc, figure: write.tc_ps, max: 500 ps}
@@ -234,11 +268,11 @@ goals:
 
 The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
 
-The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where a tap near 0.9 VDD leaves more room above the saturation edge than one near 0.8 VDD (*sopwise architecture*, section "Rail budget"). The tap resistance and capacitance are the plan's estimate for one column until the ladder is built. The timing set is the datasheet timing that the column's benches will use, and no bench uses it yet.
+The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where a tap near 0.9 VDD leaves more room above the saturation edge than one near 0.8 VDD (*sopwise architecture*, section "Rail budget"). The tap resistance and capacitance are the plan's estimate for one column until the ladder is built. The timing set is the datasheet timing. The sizing step's restore, rail and count runs take their edges from it, and the benches in benches/ do not use it yet.
 
 ## Layout
 
-The cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
+At the sizes before the commit that adds the count study, the cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
 
 Cells abut mirrored in rows and columns. The abutment tile sopwise_cell_tile3x3 places three rows of three cells so that every edge of the cell meets its mirror image: rows 0 and 1 meet at their VDD edges, rows 1 and 2 at their word-line edges, and the columns meet at both side edges. signoff judges the tile with DRC and LVS like any block. Rows 0 and 1 share one VDD rail and row 2 has its own, so the tile's VDD comes in two labelled pieces that a column joins above.
 
@@ -251,7 +285,7 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 | sopwise_write | 2.400 x 23.400 | 56.160 |
 | sopwise_sense | 2.400 x 28.400 | 68.160 |
 
-The sizes are those of the signoff stage of the pinned CI run in the CI budget page. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
+The sizes are those of the signoff stage of the pinned CI run in the CI budget page. The table gives the blocks drawn at the sizes before the commit that adds the count study. The drawn sizes change with the count rule's sizes, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
 
 ### The layout check
 
@@ -270,7 +304,7 @@ Six deliberate test bugs in tests/faults are planted by signoff in copies of the
 
 | Fault | Change | Caught by |
 |---|---|---|
-| access_widened | both access devices widened to 1.5 um in the sizes file | read_snm |
+| access_widened | both access devices widened from 1.26 um to 2.5 um and shortened from 0.42 um to 0.15 um in the sizes file | read_snm |
 | clamp_bitline_short | a met1 short from a clamp's VCL terminal to BL | LVS of the cell |
 | cut_well_spacing | the n-well pulled towards the p-tap | DRC of the cell |
 | word_line_pad_at_edge | the word-line poly pad stretched 30 nm towards the bottom edge, clean in the cell alone | DRC of the abutment tile, where rows 1 and 2 meet at their word-line edges |
