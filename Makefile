@@ -6,6 +6,8 @@ BIAS ?= default
 SPEC ?= specs/$(DESIGN).yaml
 SIZES ?= sizes/$(DESIGN).yaml
 BLOCKS = sopwise_cell sopwise_cell_tile3x3 sopwise_precharge sopwise_write sopwise_sense
+# blocks with a schematic and no layout yet
+SCHEMATIC_ONLY = sopwise_clamp
 LEF_BLOCKS = sopwise_cell sopwise_precharge sopwise_write sopwise_sense
 TOOL = sopwise/kit.py sopwise/sizes.py sopwise/schematic.py
 
@@ -20,8 +22,10 @@ size:
 	$(PYTHON) -m sopwise.cli size $(SPEC) --rows $(ROWS) --bias $(BIAS)
 
 # type out the schematics and netlist them
-schematics: $(BLOCKS:%=build/netlists/%.spice)
+schematics: $(BLOCKS:%=build/netlists/%.spice) $(SCHEMATIC_ONLY:%=build/netlists/%.spice)
 
+# keep typed-out schematics, which are committed views, when make made them on the way
+.PRECIOUS: xschem/%.sch xschem/%.sym
 xschem/%.sch xschem/%.sym: $(SIZES) $(TOOL)
 	$(PYTHON) -m sopwise.schematic --sizes $(SIZES) --out xschem --block $*
 

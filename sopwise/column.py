@@ -24,12 +24,14 @@ STACKED = {
 HEIGHT_FIXED = {"precharge": 4.17, "write": 5.5, "sense": 11.24}
 
 # Periphery blocks, each on a bitline pair of its own at rest
-# At rest the precharge and the write driver are off, and SAE is low, so the
-# isolation devices join the latch nodes to the bitlines as in a read.
+# At rest the precharge and the write driver are off, SAE is low, so the
+# isolation devices join the latch nodes to the bitlines as in a read, and
+# DWL is low with VCL at its tap.
 PERIPHERY = {
     "precharge": "x{name} bl_{name} blb_{name} vdd vdd vss sopwise_precharge",
     "write": "x{name} bl_{name} blb_{name} vss vss vdd vss sopwise_write",
     "sense": "x{name} bl_{name} blb_{name} vss dout vdd vss sopwise_sense",
+    "clamp": "x{name} bl_{name} blb_{name} vss vcl vss sopwise_clamp",
 }
 
 # Small-signal capacitance of each periphery block on BL and on BLB
@@ -38,6 +40,7 @@ LOAD_DECK = """* sopwise bitline capacitance of the periphery
 .param supply={{vdd}}
 vdd vdd 0 {{supply}}
 vss vss 0 0
+vcl vcl 0 {{{tap:g}*supply}}
 {sources}
 {instances}
 .control
@@ -52,10 +55,12 @@ let on_{node} = -imag(i(v{node})) / (2 * pi * {frequency:g})
 echo "{node}_f = $&on_{node}"
 alter @v{node}[acmag]=0"""
 
-# One column: the cells, the bitline wire, the precharge, the write driver
-# and the sense amplifier; every row but row 0 keeps its word line at 0 V.
+# One column: the cells, the clamp row, the bitline wire, the precharge, the
+# write driver and the sense amplifier; every row but row 0 keeps its word
+# line at 0 V, and DWL stays at 0 V.
 COLUMN_SUBCKT = """.subckt sopwise_column bl blb wl we din pre_b sae vcl vdd vss
 {cells}
+xclamp bl blb vss vcl vss sopwise_clamp
 cwire_bl bl vss {wire:.6g}
 cwire_blb blb vss {wire:.6g}
 xprecharge bl blb pre_b vdd vss sopwise_precharge
@@ -118,16 +123,21 @@ def block_height(section, sizes):
     return round(HEIGHT_FIXED[section] + sum(sizes[role][0] for role in STACKED[section]), 3)
 
 
+# The clamp row is taken as one more row of cells in height until it is drawn
+CLAMP_ROWS = 1
+
+
 def column_height(rows, pitch, blocks):
-    """Return the height in um of the bitline over the rows and the periphery."""
-    return round(rows * pitch + sum(block_height(section, blocks[section]) for section in STACKED), 3)
+    """Return the height in um of the bitline over the rows, the clamp row and the periphery."""
+    return round((rows + CLAMP_ROWS) * pitch + sum(block_height(section, blocks[section]) for section in STACKED),
+                 3)
 
 
-def load_jobs(paths, corners, work):
-    """Return the periphery capacitance job of every corner."""
+def load_jobs(paths, corners, work, tap):
+    """Return the periphery capacitance job of every corner, with VCL at tap VDD."""
     nodes = [f"{side}_{section}" for section in PERIPHERY for side in ("bl", "blb")]
     deck = LOAD_DECK.format(
-        sources="\n".join(LOAD_SOURCE.format(node=node) for node in nodes),
+        tap=tap, sources="\n".join(LOAD_SOURCE.format(node=node) for node in nodes),
         instances="\n".join(instance.format(name=section) for section, instance in PERIPHERY.items()),
         measures="\n".join(LOAD_MEASURE.format(node=node, frequency=bitline.FREQUENCY) for node in nodes))
     return [{"deck_text": deck, "folder": Path(work) / f"load_{corner.name}", "corner": corner,
@@ -141,12 +151,12 @@ def load_table(rows, corners, cell_rows, load_figures, heights, pitch):
     cell_rows is {corner: one row's figures from bitline.row_figures}, and
     load_figures the figures of load_jobs in their order. Each block counts
     with the larger of its BL and BLB figures, and the wire runs over every
-    row and every periphery block.
+    row, the clamp row and every periphery block.
     """
     load_figures = list(load_figures)
     if len(load_figures) != len(corners):
         raise RunError(f"{len(load_figures)} load runs came back for {len(corners)} corners")
-    periphery_wire = bitline.wire_capacitance(sum(heights.values())) / FEMTO
+    periphery_wire = bitline.wire_capacitance(sum(heights.values()) + CLAMP_ROWS * pitch) / FEMTO
     table = {}
     for corner, figures in zip(corners, load_figures):
         row = cell_rows[corner.name]
@@ -187,8 +197,8 @@ def cell_states(rows, vdd):
 
 
 def wire_farads(rows, pitch, heights):
-    """Return the wire capacitance in F of one bitline over the column."""
-    return bitline.wire_capacitance(rows * pitch + sum(heights.values()))
+    """Return the wire capacitance in F of one bitline over the column and its clamp row."""
+    return bitline.wire_capacitance((rows + CLAMP_ROWS) * pitch + sum(heights.values()))
 
 
 def edges(edge, late_fall=False):
@@ -221,7 +231,7 @@ def column_jobs(rows, corners, paths, work, tap, timing, pitch, heights):
             sae_rise=sae_rise, sae_rise_end=sae_rise_end, sae_fall=sae_fall, sae_fall_end=sae_fall_end,
             half_vdd=HALF * corner.vdd, restored=RESTORED * corner.vdd, stop=timing.cycle)
         jobs.append({"deck_text": deck, "folder": Path(work) / f"column_{corner.name}", "corner": corner,
-                     "includes": [paths[name] for name in ("cell", "precharge", "write", "sense")],
+                     "includes": [paths[name] for name in ("cell", "clamp", "precharge", "write", "sense")],
                      "expect": COLUMN_FIGURES})
     return jobs
 

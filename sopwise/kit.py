@@ -240,6 +240,24 @@ def model_name(device):
     return MODEL_PREFIX + device
 
 
+# Threshold mismatch of one device in the kit's continuous models: a matching
+# coefficient in V um over the root of the gate area, times for the nfet a
+# size factor (la/L + lb)(wa/W + wb)(aa/(W L) + ab), with W and L in um, given
+# here as ((la, lb), (wa, wb), (aa, ab)). The nfet's factor also scales its
+# corner shift; the pfet's mismatch has no factor.
+MISMATCH = {
+    NFET: (3.356e-3, ((0.064, 0.992), (0.245, 0.965), (0.056, 0.999))),
+    PFET: (5.856e-3, ((0.0, 1.0), (0.0, 1.0), (0.0, 1.0))),
+}
+
+
+def threshold_sigma(device, width, length):
+    """Return the kit's threshold mismatch sigma in V of one device of width and length in um."""
+    coefficient, ((la, lb), (wa, wb), (aa, ab)) = MISMATCH[device]
+    factor = (la / length + lb) * (wa / width + wb) * (aa / (width * length) + ab)
+    return coefficient / (width * length) ** 0.5 * factor
+
+
 def generator(device):
     """Return the Magic generator of a kit device."""
     return MAGIC_GENERATOR.format(device=device)

@@ -187,10 +187,17 @@ def sigma_target(spec):
     return rows[0].max * 1e-3
 
 
-def equation_sizes(spec, points, cell, column_farads):
-    """Return ({section: sizes}, notes) of the precharge, write driver and sense amplifier."""
+def equation_sizes(spec, points, cell, column_farads, write_series=None):
+    """Return ({section: sizes}, notes) of the precharge, write driver and sense amplifier.
+
+    write_series, where given, sizes the write driver's enable and data
+    devices in place of the equation, whose least aspect is still noted;
+    the sizing step then judges the driver by simulation.
+    """
     precharge, precharge_worst, precharge_aspect = precharge_sizes(points, column_farads, spec.timing)
     write, write_worst, aspect = write_sizes(points, cell)
+    if write_series is not None:
+        write = dict(write, enable=tuple(write_series), data=tuple(write_series))
     sense = sense_sizes(sigma_target(spec))
     sizes = {"precharge": precharge, "write": write, "sense": sense}
 
@@ -205,7 +212,7 @@ def equation_sizes(spec, points, cell, column_farads):
         "precharge": {"worst_corner": precharge_worst, "load_aspect_least": round(precharge_aspect, 3),
                       "restore_share_of_window": PRECHARGE_SHARE},
         "write": {"worst_corner": write_worst, "series_aspect_least": round(aspect, 3),
-                  "level_share_of_vdd": WRITE_LEVEL},
+                  "level_share_of_vdd": WRITE_LEVEL, "sized_by": "equation" if write_series is None else "count rule"},
         "sense": {"sigma_target_mv": round(sigma_target(spec) * 1e3, 3), "matching_v_um": LATCH_MATCHING,
                   "pair_share_of_target": OFFSET_SHARE},
     }
@@ -213,13 +220,14 @@ def equation_sizes(spec, points, cell, column_farads):
 
 
 def netlists(sizes, cell_netlist, work):
-    """Netlist the sense amplifier, write driver and precharge schematics; return {block: path}.
+    """Netlist the clamp row, sense amplifier, write driver and precharge schematics; return {block: path}.
 
     The cell's netlist, made by the sizing step before, is passed in and returned as "cell".
     """
     folder = Path(work) / "periphery"
     paths = {name: netlist_block(f"sopwise_{name}", sizes[name], folder)
              for name in ("precharge", "write", "sense")}
+    paths["clamp"] = netlist_block("sopwise_clamp", sizes["clamp_row"], folder)
     paths["cell"] = Path(cell_netlist)
     return paths
 

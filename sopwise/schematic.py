@@ -22,6 +22,13 @@ CELL_DEVICES = [
     ("M8", "clamp", "VCL", "WL", "BLB", "VSS"),
 ]
 
+# The clamp row: one clamp from each bitline to VCL, both on DWL
+CLAMP_PORTS = [("BL", "inout"), ("BLB", "inout"), ("DWL", "in"), ("VCL", "inout"), ("VSS", "inout")]
+CLAMP_DEVICES = [
+    ("M1", "clamp", "VCL", "DWL", "BL", "VSS"),
+    ("M2", "clamp", "VCL", "DWL", "BLB", "VSS"),
+]
+
 PRECHARGE_PORTS = [("BL", "inout"), ("BLB", "inout"), ("PRE_B", "in"), ("VDD", "inout"), ("VSS", "inout")]
 PRECHARGE_DEVICES = [
     ("M1", "load", "BL", "PRE_B", "VDD", "VDD"),
@@ -129,6 +136,11 @@ def cell_schematic(sizes, sizes_name):
     return device_schematic(CELL_PORTS, CELL_DEVICES, BLOCK_ROLES["cell"], sizes, sizes_name)
 
 
+def clamp_schematic(sizes, sizes_name):
+    """Return the text of sopwise_clamp.sch."""
+    return device_schematic(CLAMP_PORTS, CLAMP_DEVICES, BLOCK_ROLES["clamp_row"], sizes, sizes_name)
+
+
 def precharge_schematic(sizes, sizes_name):
     """Return the text of sopwise_precharge.sch."""
     return device_schematic(PRECHARGE_PORTS, PRECHARGE_DEVICES, BLOCK_ROLES["precharge"], sizes, sizes_name)
@@ -223,6 +235,7 @@ class Block:
 BLOCKS = {
     "sopwise_cell": Block(CELL_PORTS, cell_schematic, "cell"),
     "sopwise_cell_tile3x3": Block(tile_ports(), tile_schematic, "cell"),
+    "sopwise_clamp": Block(CLAMP_PORTS, clamp_schematic, "clamp_row"),
     "sopwise_precharge": Block(PRECHARGE_PORTS, precharge_schematic, "precharge"),
     "sopwise_write": Block(WRITE_PORTS, write_schematic, "write"),
     "sopwise_sense": Block(SENSE_PORTS, sense_schematic, "sense"),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import yaml
 
-from sopwise import bitline, cellsize, column, kit, periphery, rail, subground
+from sopwise import bitline, cellsize, column, count, kit, periphery, rail, subground
 from sopwise.ngspice import RunError, run_decks
 from sopwise.sizes import BLOCK_ROLES, SizesError, check_device
 from sopwise.spec import Row, SpecError, choose, read_spec
@@ -32,7 +32,16 @@ RESTORE_ROW = Row(name="precharge_restore", figure="precharge restore time of bo
 # within the bound that the unselected cells and the bitline's junctions set
 STEP_ROW = Row(name="write_step", figure="bitline depth below ground after a write", min=None, max=None,
                unit="mV", stretch=False, samples=None, corners=None, statistic=None)
-OWN_ROWS = (WRITE_ROW, RESTORE_ROW, STEP_ROW)
+# The count's own conditions on nominal devices at every corner, both ends
+# of the strobe and both phases of the supply square: the least distance of
+# a level to its fitted threshold, at least the table's count_margin, and
+# every cell keeping its data
+COUNT_ROW = Row(name="count_levels", figure="least distance of a count level to its threshold", min=None,
+                max=None, unit="mV", stretch=False, samples=None, corners=None, statistic=None)
+KEPT_ROW = Row(name="count_data", figure="cells that kept their data through the count sequence", min=1.0,
+               max=None, unit="", stretch=False, samples=None, corners=None, statistic=None)
+OWN_ROWS = (WRITE_ROW, RESTORE_ROW, STEP_ROW, COUNT_ROW, KEPT_ROW)
+COUNT_MARGIN_FIGURE = "count.margin_mv"
 
 # Tries at growing the precharge until the restore meets its time
 PRECHARGE_ATTEMPTS = 6
@@ -163,11 +172,12 @@ def settle_precharge(spec, bias, corners, points, blocks, netlist, work, pitch, 
 
         # Measure the load of the whole column
         loads = column.load_table(spec.rows, corners, cell_rows,
-                                  run_decks(column.load_jobs(paths, corners, folder)), heights, pitch)
+                                  run_decks(column.load_jobs(paths, corners, folder, bias.vcl_tap)), heights,
+                                  pitch)
         for name, entry in loads.items():
             say(f"attempt {attempt}: {name} bitline {entry['column_ff']:.2f} fF: cells {entry['cells_ff']:.2f}, "
                 f"precharge {entry['precharge_ff']:.2f}, write {entry['write_ff']:.2f}, "
-                f"sense {entry['sense_ff']:.2f}, periphery wire {entry['periphery_wire_ff']:.2f} fF")
+                f"sense {entry['sense_ff']:.2f}, clamp row {entry['clamp_ff']:.2f}, periphery wire {entry['periphery_wire_ff']:.2f} fF")
 
         # Size the precharge from its equation on that load
         wanted = equation_precharge(points, loads, blocks, spec.timing)
@@ -221,7 +231,7 @@ def equation_precharge(points, loads, blocks, timing):
 
 
 def document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part, budget_rows, results, rows,
-             blocks, notes, margins):
+             blocks, notes, margins, count_part):
     """Return the text of a confirmed sizes file.
 
     column_part holds the column's heights, load, write steps and restores.
@@ -273,6 +283,7 @@ def document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part
         },
         "periphery_equations": notes,
         "write_driver": {"tap_of_vdd": bias.vcl_tap, "corners": margins},
+        "count": {key: value for key, value in count_part.items() if key != "lost"},
         "confirmed": {},
     })
     for row in rows:
@@ -286,8 +297,40 @@ def document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part
     return HEADER + yaml.safe_dump(data, sort_keys=False)
 
 
-def size(spec, bias, work, command):
-    """Size and confirm the column; return (text of the sizes file, misses)."""
+def count_margin_needed(spec):
+    """Return the least count margin in mV from the table's nominal count_margin row."""
+    found = [row for row in spec.specs if row.figure == COUNT_MARGIN_FIGURE and not row.samples]
+    if len(found) != 1 or found[0].min is None:
+        raise cellsize.SizingError(f"{spec.path} needs one nominal row of {COUNT_MARGIN_FIGURE} with a min, "
+                                   f"and has {len(found)}")
+    return found[0].min
+
+
+def count_misses(section, needed):
+    """Return the misses of the count's own rows from the count section of a sizes file."""
+    found = []
+    if section["least_margin_mv"] < needed:
+        found.append((COUNT_ROW, section["least_at"], section["least_margin_mv"], needed))
+    if not section["data_kept"]:
+        found.append((KEPT_ROW, section["lost"][0], 0.0, 1.0))
+    return found
+
+
+def count_jobs(spec, bias, corners, paths, wire, work):
+    """Return the nominal count jobs of every corner and supply phase, corner by corner."""
+    return [count.job(corner, phase, spec.timing, bias.vcl_tap, spec.rail, wire, paths,
+                      work / f"count_{phase}_{corner.name}", rows=spec.rows)
+            for corner in corners for phase in count.PHASES]
+
+
+def size(spec, bias, work, command, rule=None):
+    """Size and confirm the column; return (text of the sizes file, misses, context).
+
+    rule is the count rule (count.RULE by default). context holds the
+    netlists, loads and timing that the count study builds on.
+    """
+    rule = count.RULE if rule is None else rule
+    needed = count_margin_needed(spec)
     corners = list(spec.corners)
     rows, waiting = confirmed_rows(spec)
     say(f"{spec.design}: {spec.rows} rows, bias {bias.name} (VCL at {bias.vcl_tap:g} VDD), "
@@ -299,10 +342,12 @@ def size(spec, bias, work, command):
     # Size the cell from the operating points
     say("operating points at every corner")
     points = operating_points(corners, work)
-    sizes, beta, ratio = cellsize.equation_sizes(points)
-    say(f"beta ratio {beta:.3f} or more, pull-up ratio {ratio:.3f} or less")
+    _equation, beta, ratio = cellsize.equation_sizes(points)
+    say(f"beta ratio {beta:.3f} or more, pull-up ratio {ratio:.3f} or less by the hand equations")
+    sizes, clamp_row = count.rule_sizes(rule)
     for role, (w, l) in sizes.items():
-        say(f"{role} W={w:g} L={l:g}")
+        say(f"{role} W={w:g} L={l:g} by the count rule")
+    say(f"clamp row W={clamp_row['clamp'][0]:g} L={clamp_row['clamp'][1]:g} by the count rule")
 
     # Type out and netlist the schematic
     say("netlisting the cell schematic")
@@ -317,7 +362,8 @@ def size(spec, bias, work, command):
 
     # Size the periphery from the equations, the precharge first on the cells' load
     columns = {name: spec.rows * row["total_ff"] * FEMTO for name, row in cell_rows.items()}
-    blocks, notes = periphery.equation_sizes(spec, points, sizes, columns)
+    blocks, notes = periphery.equation_sizes(spec, points, sizes, columns, rule["write_series"])
+    blocks["clamp_row"] = clamp_row
     for section, roles in blocks.items():
         say(f"{section}: " + ", ".join(f"{role} W={w:g} L={l:g}" for role, (w, l) in roles.items()))
 
@@ -349,11 +395,20 @@ def size(spec, bias, work, command):
     snm_jobs, rail_jobs = bench_jobs(corners, netlist, work, bias.vcl_tap, others, width)
     offset_jobs = periphery.offset_jobs(corners, paths["sense"], work)
     write_jobs = periphery.write_jobs(corners, paths, work, bias.vcl_tap)
-    figures = run_decks(snm_jobs + offset_jobs + write_jobs + rail_jobs)
-    count = len(corners)
-    results = {corner.name: dict(figures[index], **figures[count + index]) for index, corner in enumerate(corners)}
-    margins = periphery.write_margins(corners, figures[2 * count:2 * count + len(write_jobs)])
-    currents = rail.rail_results(corners, figures[2 * count + len(write_jobs):])
+    wire = column.wire_farads(spec.rows, pitch, column_part["heights"])
+    counts = count_jobs(spec, bias, corners, paths, wire, work)
+    figures = run_decks(snm_jobs + offset_jobs + write_jobs + rail_jobs + counts)
+    count_part = count.confirm(corners, figures[len(figures) - len(counts):], spec.timing, spec.rows)
+    count_part = dict({"rule": {key: list(value) if isinstance(value, tuple) else value
+                                for key, value in rule.items()}}, **count_part)
+    figures = figures[:len(figures) - len(counts)]
+    say(f"count: VTH1 {count_part['vth1_of_vdd']:g} VDD, VTH2 {count_part['vth2_of_vdd']:g} VDD, least margin "
+        f"{count_part['least_margin_mv']:.1f} mV at {count_part['least_at']}, data "
+        f"{'kept' if count_part['data_kept'] else 'lost'}")
+    many = len(corners)
+    results = {corner.name: dict(figures[index], **figures[many + index]) for index, corner in enumerate(corners)}
+    margins = periphery.write_margins(corners, figures[2 * many:2 * many + len(write_jobs)])
+    currents = rail.rail_results(corners, figures[2 * many + len(write_jobs):])
     for name, values in results.items():
         say(f"{name} read_snm_mv={values['read_snm_mv']:.1f} read_snm_eq2_mv={values['read_snm_eq2_mv']:.1f} "
             f"offset_mv={values['offset_mv']:.2f}")
@@ -375,8 +430,12 @@ def size(spec, bias, work, command):
         f"which {verdict} the {rail.SATURATION_ROOM * 1e3:g} mV above the saturation edge")
 
     text = document(spec, bias, command, sizes, points, beta, ratio, pitch, column_part, budget_rows, results, rows,
-                    blocks, notes, margins)
-    return text, misses(rows, results) + write_misses(margins) + restore_misses(restores) + step_misses
+                    blocks, notes, margins, count_part)
+    context = {"paths": paths, "loads": loads, "wire": wire, "pitch": pitch, "blocks": blocks, "cell": sizes,
+               "count": count_part, "margins": margins, "results": results, "budget": budget_rows}
+    found = (misses(rows, results) + write_misses(margins) + restore_misses(restores) + step_misses
+             + count_misses(count_part, needed))
+    return text, found, context
 
 
 def main(argv=None):
@@ -402,7 +461,7 @@ def main(argv=None):
         shutil.rmtree(work)
 
     try:
-        text, failing = size(spec, bias, work, command)
+        text, failing, _context = size(spec, bias, work, command)
     except (RunError, cellsize.SizingError, kit.KitError, OSError) as error:
         print(f"size: {error}; nothing written", file=sys.stderr)
         return 1

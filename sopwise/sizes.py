@@ -8,6 +8,7 @@ from sopwise import kit
 # Device roles of each block, by section of the sizes file
 BLOCK_ROLES = {
     "cell": {"pull_down": kit.NFET, "pull_up": kit.PFET, "access": kit.NFET, "clamp": kit.NFET},
+    "clamp_row": {"clamp": kit.NFET},
     "precharge": {"load": kit.PFET, "equaliser": kit.PFET},
     "write": {"inverter_n": kit.NFET, "inverter_p": kit.PFET, "enable": kit.NFET, "data": kit.NFET},
     "sense": {"isolation": kit.PFET, "input_bl": kit.NFET, "input_blb": kit.NFET, "latch_p": kit.PFET,
@@ -19,6 +20,7 @@ CELL_ROLES = BLOCK_ROLES["cell"]
 # than the periphery's.
 DRAWN = {
     "cell": (kit.DRAWN_WIDTH, kit.DRAWN_LENGTH),
+    "clamp_row": (kit.DRAWN_WIDTH, kit.DRAWN_LENGTH),
     "precharge": (kit.PERIPHERY_WIDTH, kit.PERIPHERY_LENGTH),
     "write": (kit.PERIPHERY_WIDTH, kit.PERIPHERY_LENGTH),
     "sense": (kit.PERIPHERY_WIDTH, kit.PERIPHERY_LENGTH),

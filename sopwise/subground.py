@@ -9,7 +9,10 @@ from sopwise.ngspice import RunError, run_decks
 from sopwise.sizes import SizesError, read_block_sizes
 from sopwise.spec import SpecError, choose, read_spec
 
-BLOCKS = ("cell", "precharge", "write", "sense")
+# Blocks of the column, by the name of their netlist: (section of the sizes file, block)
+BLOCKS = {"cell": ("cell", "sopwise_cell"), "clamp": ("clamp_row", "sopwise_clamp"),
+          "precharge": ("precharge", "sopwise_precharge"), "write": ("write", "sopwise_write"),
+          "sense": ("sense", "sopwise_sense")}
 
 # Share of the flip depth that the step may reach
 FLIP_SHARE = 0.5
@@ -86,7 +89,7 @@ echo "read_q_v = $&stored"
 """
 
 # Column at rest with BL swept below ground
-# Every word line is at 0 V and every cell stores Q = 1. The precharge and the
+# Every word line and DWL are at 0 V and every cell stores Q = 1. The precharge and the
 # write driver are off and SAE is high, so the isolation devices are off. The
 # current is that which the BL source takes from the bitline, positive below
 # ground.
@@ -103,6 +106,7 @@ vsae sae 0 {{supply}}
 vblb blb 0 {{supply}}
 vbl bl 0 0
 {cells}
+xclamp bl blb vss vcl vss sopwise_clamp
 xprecharge bl blb pre_b vdd vss sopwise_precharge
 xwrite bl blb din we vdd vss sopwise_write
 xsense bl blb sae dout vdd vss sopwise_sense
@@ -151,8 +155,8 @@ def junction_deck(corner, tap, rows, threshold):
 
 def netlists(sizes_path, folder):
     """Netlist the cell and periphery schematics from a sizes file; return {block: path}."""
-    return {name: netlist_block(f"sopwise_{name}", read_block_sizes(sizes_path, name), folder)
-            for name in BLOCKS}
+    return {name: netlist_block(block, read_block_sizes(sizes_path, section), folder)
+            for name, (section, block) in BLOCKS.items()}
 
 
 def flip_job(corner, paths, tap, folder):

@@ -63,12 +63,6 @@ def overlap(width=WIDTH):
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    print("netlisting the cell schematic at the committed sizes")
-    return netlist_cell(read_cell_sizes(SIZES), tmp_path_factory.mktemp("schematic"))
-
-
-@pytest.fixture(scope="module")
 def typical():
     corners = {corner.name: corner for corner in read_spec(ROOT / "specs" / "column16.yaml").corners}
     corner = corners["tt"]
@@ -76,10 +70,13 @@ def typical():
     return corner
 
 
-def test_device_capacitance_hand_value(tmp_path, netlist, typical):
-    print("devices of one row on BL at tt, 27 C, 1.8 V against the model's own parameters")
-    sizes = read_cell_sizes(SIZES)
-    assert sizes["access"] == (0.42, 0.15) and sizes["clamp"] == (0.42, 0.15)
+def test_device_capacitance_hand_value(tmp_path, typical):
+    print("devices of one row on BL at tt, 27 C, 1.8 V against the model's own parameters, with the access "
+          "device and clamp at 0.42/0.15 um, the bin the constants come from")
+    # the committed cell's access device and clamp lie in another bin, so this
+    # cell takes the committed sizes with those two at the bin's size
+    sizes = dict(read_cell_sizes(SIZES), access=(0.42, 0.15), clamp=(0.42, 0.15))
+    netlist = netlist_cell(sizes, tmp_path / "schematic")
 
     # add the access drain and the clamp source, both at VDD over VSS
     # Left out: the temperature terms (tnom is 30 C, so tcj and tpb move the

@@ -13,10 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "column16.yaml"
 SPEC = read_spec(ROOT / "specs" / "column16.yaml")
 CORNERS = {corner.name: corner for corner in SPEC.corners}
-SECTIONS = ("cell", "precharge", "write", "sense")
+SECTIONS = ("cell", "clamp_row", "precharge", "write", "sense")
+BLOCKS = {"cell": "sopwise_cell", "clamp_row": "sopwise_clamp", "precharge": "sopwise_precharge",
+          "write": "sopwise_write", "sense": "sopwise_sense"}
 ROW = {"device_ff": 0.5, "wire_ff": 1.2, "total_ff": 1.7}
 LOAD = {"bl_precharge_f": 1.0e-15, "blb_precharge_f": 1.1e-15, "bl_write_f": 2.5e-15, "blb_write_f": 2.4e-15,
-        "bl_sense_f": 11.0e-15, "blb_sense_f": 10.0e-15}
+        "bl_sense_f": 11.0e-15, "blb_sense_f": 10.0e-15, "bl_clamp_f": 1.5e-15, "blb_clamp_f": 1.4e-15}
 HEIGHTS = {"precharge": 6.0, "write": 23.4, "sense": 28.4}
 TARGET = 1675e-12
 FIGURES = {"held_bl_v": 0.062, "held_blb_v": 0.062, "step_bl_v": -0.043, "step_blb_v": -0.042,
@@ -33,7 +35,9 @@ def sizes():
 def paths(tmp_path_factory, sizes):
     print("netlisting the cell and the periphery at the committed sizes")
     folder = tmp_path_factory.mktemp("netlists")
-    return {section: netlist_block(f"sopwise_{section}", sizes[section], folder) for section in SECTIONS}
+    paths = {section: netlist_block(BLOCKS[section], sizes[section], folder) for section in SECTIONS}
+    paths["clamp"] = paths.pop("clamp_row")
+    return paths
 
 
 def lef_height(block):
@@ -57,19 +61,20 @@ def test_block_height_grows_with_each_stacked_device(sizes):
 
 
 def test_load_table_hand_sum():
-    print("16 rows of 1.7 fF, the larger side of each block and the periphery wire add up in fF")
+    print("16 rows of 1.7 fF, the larger side of each block and the wire over the periphery and clamp row add up "
+          "in fF")
     corner = CORNERS["tt"]
     table = column.load_table(16, [corner], {"tt": ROW}, [LOAD], HEIGHTS, 5.235)
-    wire = bitline.wire_capacitance(6.0 + 23.4 + 28.4) / 1e-15
-    # 16 * 1.7 + 1.1 + 2.5 + 11.0 = 41.8 fF of rows and blocks
+    wire = bitline.wire_capacitance(6.0 + 23.4 + 28.4 + 5.235) / 1e-15
+    # 16 * 1.7 + 1.1 + 2.5 + 11.0 + 1.5 = 43.3 fF of rows and blocks
     assert table["tt"]["cells_ff"] == pytest.approx(27.2, abs=1e-9)
     assert table["tt"]["periphery_wire_ff"] == pytest.approx(wire, abs=1e-3)
-    assert table["tt"]["column_ff"] == pytest.approx(41.8 + wire, abs=1e-3)
-    # 232.97 aF/um of met1 between grounded neighbours over 57.8 um
-    assert wire == pytest.approx(13.466, abs=0.01)
+    assert table["tt"]["column_ff"] == pytest.approx(43.3 + wire, abs=1e-3)
+    # 232.97 aF/um of met1 between grounded neighbours over 63.035 um
+    assert wire == pytest.approx(14.685, abs=0.01)
 
 
-@pytest.mark.parametrize("block", ["precharge", "write", "sense"])
+@pytest.mark.parametrize("block", ["precharge", "write", "sense", "clamp"])
 def test_load_table_keeps_the_larger_side_in_either_order(block):
     print(f"the {block} counts with its larger bitline, BL larger and then BLB larger")
     corner = CORNERS["tt"]
@@ -179,7 +184,7 @@ def test_column_load_against_a_charge_measurement(paths, sizes, tmp_path, rows):
     pitch = row_pitch(sizes["cell"])
     heights = {section: column.block_height(section, sizes[section]) for section in column.STACKED}
     cell_rows = bitline.per_row_all(paths["cell"], [corner], tmp_path / "row", pitch)
-    table = column.load_table(rows, [corner], cell_rows, run_decks(column.load_jobs(paths, [corner], tmp_path)),
+    table = column.load_table(rows, [corner], cell_rows, run_decks(column.load_jobs(paths, [corner], tmp_path, 0.9)),
                               heights, pitch)
 
     # Charge the whole column with the cells' Q high on BL, as the row figure is taken
@@ -188,7 +193,7 @@ def test_column_load_against_a_charge_measurement(paths, sizes, tmp_path, rows):
     states = "\n".join(f".ic v(xcolumn.xc{index}.q)={corner.vdd:g} v(xcolumn.xc{index}.qb)=0"
                        for index in range(rows))
     deck = CHARGE_DECK.format(column=subckt + "\n" + states, swing=0.02)
-    figures = run_deck(deck, tmp_path / "charge", corner, includes=[paths[name] for name in SECTIONS],
+    figures = run_deck(deck, tmp_path / "charge", corner, includes=list(paths.values()),
                        expect=("charge_f",))
     measured = figures["charge_f"] / 1e-15
     print(f"small-signal sum {table['sf']['column_ff']:.2f} fF, charge {measured:.2f} fF")
@@ -205,7 +210,7 @@ def typical_column(paths, sizes, tmp_path_factory):
     jobs = column.column_jobs(16, [corner], paths, folder, 0.9, SPEC.timing, pitch, heights)
     figures = run_decks(jobs)[0]
     load = column.load_table(16, [corner], bitline.per_row_all(paths["cell"], [corner], folder, pitch),
-                             run_decks(column.load_jobs(paths, [corner], folder)), heights, pitch)
+                             run_decks(column.load_jobs(paths, [corner], folder, 0.9)), heights, pitch)
     return figures, load["tt"], heights, pitch
 
 

@@ -199,7 +199,7 @@ def test_missing_write_figure_fails(figures, missing):
 def netlists(tmp_path_factory):
     """Netlist the committed periphery and cell schematics."""
     folder = tmp_path_factory.mktemp("periphery")
-    blocks = {name: read_block_sizes(SIZES, name) for name in ("precharge", "write", "sense")}
+    blocks = {name: read_block_sizes(SIZES, name) for name in ("precharge", "write", "sense", "clamp_row")}
     return periphery.netlists(blocks, netlist_cell(read_cell_sizes(SIZES), folder / "cell"), folder)
 
 
@@ -341,3 +341,23 @@ def test_half_width_offset_against_square_law(tmp_path):
     estimate = -(math.sqrt(full / half) - 1) * (periphery.bench_common_mode() * FF.vdd - points["ff"]["vthn"])
     print(f"estimate {estimate * 1e3:.1f} mV, simulated {figures['offset_mv']:.1f} mV")
     assert 0.5 * estimate * 1e3 > figures["offset_mv"] > 2 * estimate * 1e3
+
+
+def test_rule_driver_replaces_the_equation():
+    print("a driver given by the count rule takes the place of the equation's, whose aspect is still noted")
+    spec = read_spec(TABLE)
+    points = {"tt": POINT}
+    farads = {"tt": 50e-15}
+    equation, notes = periphery.equation_sizes(spec, points, CELL, farads)
+    ruled, ruled_notes = periphery.equation_sizes(spec, points, CELL, farads, write_series=(5.0, 0.15))
+    assert ruled["write"]["enable"] == ruled["write"]["data"] == (5.0, 0.15)
+    assert ruled["write"]["inverter_n"] == equation["write"]["inverter_n"]
+    assert notes["write"]["sized_by"] == "equation" and ruled_notes["write"]["sized_by"] == "count rule"
+    assert ruled_notes["write"]["series_aspect_least"] == notes["write"]["series_aspect_least"]
+
+
+def test_rule_driver_out_of_range_fails():
+    print("a rule's driver wider than the periphery can draw is refused")
+    spec = read_spec(TABLE)
+    with pytest.raises(SizingError):
+        periphery.equation_sizes(spec, {"tt": POINT}, CELL, {"tt": 50e-15}, write_series=(5.5, 0.15))

@@ -195,6 +195,6 @@ def test_common_mode_reads_the_whole_column_wire(tmp_path, monkeypatch):
     loads = yaml.safe_load(Path("sizes/column16.yaml").read_text())["bitline"]["corners"]
     for corner, entry in loads.items():
         wire = 16 * entry["row_wire_ff"] + entry["periphery_wire_ff"]
-        # 16 x 1.2196 fF of rows and 13.662 fF over the periphery come to 33.176 fF
-        assert wire == pytest.approx(33.176, abs=0.01)
+        # 16 x 1.9814 fF of rows and 16.789 fF over the periphery and the clamp row come to 48.491 fF
+        assert wire == pytest.approx(48.491, abs=0.01)
         assert f"cwire_bl bl 0 {wire:.3f}f" in decks[corner]

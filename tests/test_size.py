@@ -4,14 +4,18 @@ from pathlib import Path
 import pytest
 import yaml
 
-from sopwise import rail, size
+from sopwise import count, rail, size
 from sopwise.spec import read_spec
 
 TABLE = Path("specs/column16.yaml")
 CASES = Path("tests/cases")
 POINT = {"vthn": 0.78, "vthp": 0.68, "kn": 7e-5, "kp": 3.4e-5}
 BITLINE_ROW = {"device_ff": 0.5, "wire_ff": 1.0, "total_ff": 1.5}
-LOAD_FIGURES = {f"{side}_{block}_f": 1e-15 for block in ("precharge", "write", "sense") for side in ("bl", "blb")}
+LOAD_FIGURES = {f"{side}_{block}_f": 1e-15 for block in ("precharge", "write", "sense", "clamp")
+                for side in ("bl", "blb")}
+# Count levels in V of a column that decodes with room: count 0 at the
+# supply, count 1 at 0.7 V and count 2 at 0.45 V
+COUNT_LEVELS = {0: None, 1: 0.7, 2: 0.45}
 COLUMN_FIGURES = {"held_bl_v": 0.06, "held_blb_v": 0.06, "step_bl_v": -0.04, "step_blb_v": -0.04,
                   "stored_bl_v": 0.0, "stored_blb_v": 1.8, "restore_written_bl_s": 1.0e-9,
                   "restore_written_blb_s": 1.0e-9, "restore_bl_s": 1.0e-9, "restore_blb_s": 1.0e-9}
@@ -34,7 +38,37 @@ def table(tmp_path, limits=None, corners=("tt", "sf")):
     return path
 
 
-def fake_runs(monkeypatch, snm, offset=None, write=None, column=None, bound_mv=300.0):
+def count_figures(vdd, rows=16, levels=None, lost=()):
+    """Return the figures of one count run: every cell kept unless named in lost."""
+    levels = {**COUNT_LEVELS, **(levels or {})}
+    figures = {}
+    times = count.settle_times(count.strobe_window(read_spec(TABLE).timing))
+    for weights in count.WEIGHTS:
+        tag = f"w{weights[0]}{weights[1]}"
+        for inputs in count.INPUTS:
+            stem = count.name(weights, inputs)
+            value = levels[count.count_of(inputs, weights)] or vdd
+            for end in ("early", "late", "bl_late"):
+                figures[f"{stem}_{end}"] = value
+            figures[f"{stem}_vcl_early"] = figures[f"{stem}_vcl_late"] = 0.85 * vdd
+            if sum(inputs):
+                figures.update({f"{stem}_s{index}": value for index in range(len(times))})
+                figures[f"{stem}_rail_a"] = 1e-4
+            for row in count.COUNT_ROWS:
+                figures[f"{stem}_q{row}"] = vdd * weights[row]
+                figures[f"{stem}_held{row}"] = vdd
+        for index, (kind, step) in enumerate(count.SEQUENCE):
+            if kind == "write":
+                figures[f"{tag}_write{index}_q"] = vdd * step
+                figures[f"{tag}_write{index}_rail_a"] = 2e-4
+        for row, want in enumerate(count.stored_after(weights, rows)):
+            figures[f"{tag}_end_q{row}"] = vdd * want
+    for key in lost:
+        figures[key] = vdd - figures[key]
+    return figures
+
+
+def fake_runs(monkeypatch, snm, offset=None, write=None, column=None, bound_mv=300.0, counts=None):
     """Stand in for every simulation of the sizing step.
 
     snm and offset are {corner: figures}; offset defaults to 0 mV, write
@@ -65,6 +99,8 @@ def fake_runs(monkeypatch, snm, offset=None, write=None, column=None, bound_mv=3
             elif kind == "column":
                 attempt = Path(job["folder"]).parent.name
                 found.append(dict(COLUMN_FIGURES, **(column or {}).get((attempt, corner), {})))
+            elif kind.startswith("count_"):
+                found.append(count_figures(job["corner"].vdd, **(counts or {}).get((kind[6:], corner), {})))
             else:
                 found.append(dict(RAIL_FIGURES))
         return found
@@ -74,7 +110,7 @@ def fake_runs(monkeypatch, snm, offset=None, write=None, column=None, bound_mv=3
     monkeypatch.setattr(size.cellsize, "netlist_cell", lambda sizes, folder: Path(folder) / "cell.spice")
     monkeypatch.setattr(size.periphery, "netlists",
                         lambda sizes, cell_netlist, work: {name: Path(work) / f"{name}.spice"
-                                                   for name in ("precharge", "write", "sense", "cell")})
+                                                   for name in ("precharge", "write", "sense", "cell", "clamp")})
     monkeypatch.setattr(size, "row_loads",
                         lambda corners, netlist, work, pitch: {c.name: dict(BITLINE_ROW) for c in corners})
     monkeypatch.setattr(size, "run_decks", run_decks)
@@ -310,18 +346,19 @@ def test_restore_just_within_its_time_is_written(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("slow", ["restore_bl_s", "restore_written_blb_s"])
 def test_slow_restore_grows_the_precharge(tmp_path, monkeypatch, slow):
-    print(f"{slow} of 2 ns at sf in the first attempt grows the load by 2 / 1.675 and 5 %, then it meets")
+    print(f"{slow} of 2 ns at sf in the first restore attempt grows the load by 2 / 1.675 and 5 %, then it meets")
     spec = table(tmp_path)
     snm = {corner: {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0} for corner in ("tt", "sf")}
-    fake_runs(monkeypatch, snm, column={("column_1", "sf"): {slow: 2.0e-9}})
+    # attempt 1 takes the equation's wider load on the fake column, and attempt 2 runs the first restore
+    fake_runs(monkeypatch, snm, column={("column_2", "sf"): {slow: 2.0e-9}})
     status, out = run_size(tmp_path, spec)
     assert status == 0
     written = yaml.safe_load(out.read_text())
     first = written["periphery_equations"]["precharge"]
-    assert first["attempts"] == 2
-    assert written["precharge_restore"]["attempts"] == 2
-    # the equation's load at the fake figures is the least width, 0.42 um: 0.42 * 2000 / 1675 * 1.05 = 0.5266
-    assert written["precharge"]["load"] == {"w": 0.53, "l": 0.15}
+    assert first["attempts"] == 3
+    assert written["precharge_restore"]["attempts"] == 3
+    # the equation's load on the fake column is 0.43 um: 0.43 * 2000 / 1675 * 1.05 = 0.5391, 0.54 on the grid
+    assert written["precharge"]["load"] == {"w": 0.54, "l": 0.15}
 
 
 @pytest.mark.parametrize("bound_mv, status", [(39.9, 1), (40.1, 0)])
@@ -366,3 +403,44 @@ def test_write_step_above_ground_is_within_its_bound(tmp_path, monkeypatch):
     assert status == 0
     step = yaml.safe_load(out.read_text())["write_step"]["corners"]["sf"]
     assert (step["lowest_mv"], step["margin_mv"]) == (10.0, 40.0)
+
+
+def test_count_levels_too_close_write_nothing(tmp_path, monkeypatch, capsys):
+    print("a count 2 level 50 mV under count 1 at sf leaves no threshold with 50 mV, so nothing is written")
+    spec = table(tmp_path)
+    snm = {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0}
+    fake_runs(monkeypatch, {"tt": snm, "sf": snm}, counts={("low", "sf"): {"levels": {2: 0.65}}})
+    status, out = run_size(tmp_path, spec)
+    assert status == 1 and not out.exists()
+    assert "count_levels" in capsys.readouterr().err
+
+
+def test_count_that_loses_a_cell_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("a cell that flips in one count at sf leaves the sizes file unwritten")
+    spec = table(tmp_path)
+    snm = {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0}
+    fake_runs(monkeypatch, {"tt": snm, "sf": snm}, counts={("high", "sf"): {"lost": ("w01_i11_q1",)}})
+    status, out = run_size(tmp_path, spec)
+    assert status == 1 and not out.exists()
+    assert "count_data" in capsys.readouterr().err
+
+
+def test_count_section_is_written(tmp_path, monkeypatch):
+    print("levels with room give a count section with both ratios and the least margin")
+    spec = table(tmp_path)
+    snm = {"read_snm_mv": 300.0, "read_snm_eq2_mv": 500.0}
+    fake_runs(monkeypatch, {"tt": snm, "sf": snm})
+    status, out = run_size(tmp_path, spec)
+    assert status == 0
+    section = yaml.safe_load(out.read_text())["count"]
+    assert 0 < section["vth2_of_vdd"] < section["vth1_of_vdd"] < 1
+    assert section["least_margin_mv"] >= 50 and section["data_kept"]
+    assert yaml.safe_load(out.read_text())["clamp_row"] == {"clamp": {"w": count.RULE["clamp_row"][0],
+                                                                      "l": count.RULE["clamp_row"][1]}}
+
+
+@pytest.mark.parametrize("value, missed", [(49.9, True), (50.0, False)])
+def test_count_margin_just_past_its_limit(value, missed):
+    print(f"a least count margin of {value} mV against 50 mV is {'a miss' if missed else 'met'}")
+    section = {"least_margin_mv": value, "least_at": "tt", "data_kept": True, "lost": []}
+    assert bool(size.count_misses(section, 50.0)) == missed

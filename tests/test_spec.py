@@ -137,7 +137,7 @@ def test_default_table_values():
     spec = read_spec(ROOT / "specs" / "column16.yaml")
     assert spec.biases == {"default": Bias("default", 0.9), "triode": Bias("triode", 0.5)}
     assert spec.timing.cycle == pytest.approx(10e-9)
-    assert spec.timing.word_line.fall - spec.timing.word_line.rise == pytest.approx(1e-9)
+    assert (spec.timing.word_line.fall - spec.timing.word_line.rise) * 1e12 == pytest.approx(1300.0, abs=1e-6)
     assert spec.timing.pre_b.rise < spec.timing.word_line.rise < spec.timing.sae.rise < spec.timing.cmp_en.rise
     for edge in (spec.timing.word_line, spec.timing.pre_b, spec.timing.sae, spec.timing.cmp_en):
         assert edge.tolerance == pytest.approx(50e-12)

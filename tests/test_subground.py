@@ -13,6 +13,9 @@ from sopwise.spec import read_spec
 SIZES = Path("sizes/column16.yaml")
 TABLE = Path("specs/column16.yaml")
 TT = Corner("tt", "tt", 1.8, 27)
+# The committed cell keeps its data to -VDD at tt, ss and ff, so the flip's
+# second simulations run at sf, where it flips
+SF = Corner("sf", "sf", 1.62, -40)
 TAP = 0.9
 ROWS = 16
 
@@ -72,6 +75,7 @@ vsae sae 0 {{supply}}
 vblb blb 0 {{supply}}
 vbl bl 0 0
 {cells}
+xclamp bl blb vss vcl vss sopwise_clamp
 xprecharge bl blb pre_b vdd vss sopwise_precharge
 xwrite bl blb din we vdd vss sopwise_write
 xsense bl blb sae dout vdd vss sopwise_sense
@@ -109,12 +113,13 @@ def tt_runs(tmp_path_factory):
     paths = subground.netlists(SIZES, folder / "schematic")
     values = sizes()
     jobs = [
-        subground.flip_job(TT, paths, TAP, folder / "flip"),
+        subground.flip_job(SF, paths, TAP, folder / "flip"),
         subground.read_job(TT, paths, folder / "read"),
         subground.junction_job(TT, paths, TAP, ROWS, THRESHOLD, folder / "junction"),
         cellsize.operating_point_job(TT, folder / "op"),
-        {"deck_text": PAIR_DECK.format(vdd=TT.vdd, half=TT.vdd / 2, **values), "folder": folder / "pair",
-         "corner": TT, "expect": ("pair_bl_v",)},
+        {"deck_text": PAIR_DECK.format(vdd=SF.vdd, half=SF.vdd / 2, **values), "folder": folder / "pair",
+         "corner": SF, "expect": ("pair_bl_v",)},
+        cellsize.operating_point_job(SF, folder / "op_sf"),
         {"deck_text": STACK_DECK.format(vdd=TT.vdd, **values), "folder": folder / "stack", "corner": TT,
          "expect": ("stack_current_a",)},
         {"deck_text": coarse_deck(), "folder": folder / "coarse", "corner": TT, "includes": list(paths.values()),
@@ -123,9 +128,10 @@ def tt_runs(tmp_path_factory):
     stuck = folder / "stuck.spice"
     stuck.write_text(".subckt sopwise_cell BL BLB WL VCL VDD VSS\nrq q vss 1k\nrqb qb vdd 1k\n.ends\n")
     jobs.append(subground.flip_job(TT, {"cell": stuck}, TAP, folder / "stuck"))
-    names = ("flip", "read", "junction", "op", "pair", "stack", "coarse", "stuck")
+    names = ("flip", "read", "junction", "op", "pair", "op_sf", "stack", "coarse", "stuck")
     runs = dict(zip(names, run_decks(jobs)))
     runs["point"] = cellsize.operating_point_figures(TT, runs["op"])
+    runs["point_sf"] = cellsize.operating_point_figures(SF, runs["op_sf"])
     runs["coarse_file"] = folder / "coarse" / "coarse.txt"
     return runs
 
@@ -316,30 +322,31 @@ def square_law_read(point, cell):
     return point["kn"] / 2 * access * (drive - low) ** 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the square law at zero body bias puts the flip at 1510 mV "
-                   "below ground and the run at 888 mV at tt, because the forward-biased body of the access "
-                   "device lowers its threshold from 0.77 V to 0.42 V at the flip (op run of the device alone)")
+@pytest.mark.xfail(strict=True, reason="listed miss: the square law at zero body bias puts the flip at 1612 mV "
+                   "below ground and the run at 1046 mV at sf, because the forward-biased body of the access "
+                   "device lowers its threshold at the flip; at the earlier sizes it was 1510 against 888 mV at tt")
 def test_flip_depth_against_square_law(tt_runs):
-    print("flip depth at tt against the access Vgs at which the square law gives it the pull-up's current")
-    estimate = square_law_flip(dict(tt_runs["point"], vdd=TT.vdd), read_cell_sizes(SIZES))
-    depth, kept = subground.flip_depth(TT, tt_runs["flip"])
+    print("flip depth at sf against the access Vgs at which the square law gives it the pull-up's current")
+    estimate = square_law_flip(dict(tt_runs["point_sf"], vdd=SF.vdd), read_cell_sizes(SIZES))
+    depth, kept = subground.flip_depth(SF, tt_runs["flip"])
     print(f"estimate {estimate * 1e3:.1f} mV, simulated {depth * 1e3:.1f} mV")
     assert not kept
     assert depth * 1e3 == pytest.approx(estimate * 1e3, abs=200)
 
 
 def test_flip_depth_against_the_device_pair(tt_runs):
-    print("flip depth at tt against the level at which the access device alone carries the pull-up's current")
-    depth, kept = subground.flip_depth(TT, tt_runs["flip"])
+    print("flip depth at sf against the level at which the access device alone carries the pull-up's current")
+    depth, kept = subground.flip_depth(SF, tt_runs["flip"])
     pair = -tt_runs["pair"]["pair_bl_v"]
     print(f"device pair {pair * 1e3:.1f} mV, cell {depth * 1e3:.1f} mV")
     assert not kept
     assert depth * 1e3 == pytest.approx(pair * 1e3, abs=30)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the square law gives 71.4 uA and the run 137.1 uA at tt, "
-                   "because kn comes from gm at full drive, where an op run of the access device alone gives a "
-                   "current of 0.89 gm times the overdrive, not the half of it that the square law takes")
+@pytest.mark.xfail(strict=True, reason="listed miss: the square law gives 81.9 uA and the run 221.2 uA at tt, "
+                   "because kn comes from gm at full drive, where an op run of the access device alone gave a "
+                   "current of 0.89 gm times the overdrive at the earlier sizes (71.4 against 137.1 uA), not the "
+                   "half of it that the square law takes")
 def test_read_current_against_square_law(tt_runs):
     print("read current at tt against a saturated access device over a pull-down in triode by the square law")
     estimate = square_law_read(dict(tt_runs["point"], vdd=TT.vdd), read_cell_sizes(SIZES))

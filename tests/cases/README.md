@@ -29,6 +29,10 @@ The spec_*.yaml files are spec tables that each break the format in one way, nam
 | spec_vdd_in_mv.yaml | the tt supply is 1.80 mV, below the 1.62 V to 1.98 V of the kit's 1.8 V devices |
 | spec_vdd_in_ns.yaml | the ss supply is a time |
 
+## Count level samples
+
+count_tt_samples.json holds BLB of the count of 2 (weights 1 and 1, inputs 1 and 1) at the late strobe, at tt in the high phase of the supply square, in each of 30 fixed-seed mismatch samples, with the lowest VCL at a strobe. It was written from the run logs of the samples stage of `python3 -m sopwise.count_study` on the count rule of sizes/column16.yaml, on 2026-12-25 in the working tree of the commit that adds the count study (study *Count levels with mismatch*). tests/test_count.py holds its sigma against the sigma that the kit's threshold mismatch predicts for the level. A change of the count rule makes it stale; rerun the samples stage and write the file again.
+
 ## Read SNM cases
 
 The snm_*.txt files are butterfly curves of sopwise_cell from the read SNM testbench, as ngspice's wrdata writes them. Each case is a pair of files. The forward file holds QB against a forced Q and the reverse file holds Q against a forced QB. The tests of the SNM measures read them as measured curves and assert the figures that the post script prints from them.
@@ -39,7 +43,7 @@ The snm_*.txt files are butterfly curves of sopwise_cell from the read SNM testb
 |---|---|---|---|---|---|---|
 | snm_sf_fwd.txt | `signoff sim signoff/sopwise.toml snm --corner sf` | Magic extraction of the layout | pull-down W 0.84 um, pull-up L 0.15 um, access and clamp as committed | sf, 1.62 V, -40 C | 6015ed3 | 2.1e-6 |
 | snm_sf_rev.txt | as above | as above | as above | as above | 6015ed3 | 1.2e-6 |
-| snm_ff_wide_access_fwd.txt | `signoff sim signoff/sopwise.toml snm --corner ff --schematic` | xschem netlist of the schematic | committed sizes with the access devices at W 1.5 um (the access_widened fault patch) | ff, 1.98 V, -40 C | 1bb6cc4 | 0, byte for byte |
+| snm_ff_wide_access_fwd.txt | `signoff sim signoff/sopwise.toml snm --corner ff --schematic` | xschem netlist of the schematic | the sizes committed in 1bb6cc4 with the access devices at W 1.5 um (the access_widened fault patch of that commit) | ff, 1.98 V, -40 C | 1bb6cc4 | 0, byte for byte |
 | snm_ff_wide_access_rev.txt | as above | as above | as above | as above | 1bb6cc4 | 0, byte for byte |
 
 The fresh runs used the testbench, the schematic generator and the layout scripts of commit 91673ab, with the sizes file edited as the table gives. Later commits changed only the comments of the testbench, so its netlist lines are those of 6015ed3.
