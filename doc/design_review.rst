@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list, and so is the sizing front end of step 2 (spec table, corner list, ngspice runner, equation sizing, bitline capacitance and rail budget). Step 3 adds the precharge, the write driver and the sense amplifier with its offset bench and the layout check of its substrate ring, and the repairs of the third review add the whole column's bitline load, the precharge restore and the write step to the sizing step. The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding of the first two reviews is therefore still open. Where a row gives a figure that signoff does not simulate again, it names the test that holds the figure against a hand calculation or a second simulation, or says that none does.
+This table follows each finding of *Design review of the column plan* to the test or run that covers it. A finding that nothing covers yet is marked open, with the step of *sopwise architecture*, section "Order of work", that adds its test. The bit cell is built, with its schematic and layout, the SNM bench, signoff in CI and the pending list, and so is the sizing front end of step 2 (spec table, corner list, ngspice runner, equation sizing, bitline capacitance and rail budget). Step 3 adds the precharge, the write driver and the sense amplifier with its offset bench and the layout check of its substrate ring, and the repairs of the third review add the whole column's bitline load, the precharge restore and the write step to the sizing step. The count study adds the clamp row's schematic, the count rule and the count levels on the schematic with mismatch (section "Findings on the count point"). The leakage bench of step 1 is not built yet and comes with a later issue. Almost every finding of the first two reviews is therefore still open. Where a row gives a figure that signoff does not simulate again, it names the test that holds the figure against a hand calculation or a second simulation, or says that none does.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ The figures in the failing cases of the first review come from the reviewers' ha
      - Every accessed cell draws rail current for the whole word-line pulse. With a small decoupling capacitor and a high tap resistance, the periodic drop at the end of a count read reaches about 0.8 V, so VCL leaves the saturated-load regime and the count levels follow the rail. A write draws more.
      - serious
      - The rail budget uses the periodic end-of-access drop for the heaviest access (a write, and a count right after a write) at every corner, for one column and for eight. Word lines are pulsed for 1 ns. VCL must stay 100 mV above the saturation edge, and the decoupling capacitor is part of the area model.
-     - Partly. The sizing step (`sopwise size`) evaluates the budget at every corner for a write, a two-row count of 1 and a count of 2, for one column and for eight on one ladder. It takes each access's rail current from ngspice on the schematic cell with an ideal VCL at the default tap and the bitline load of the column, and the tap's 7 kOhm and 2 pF from the spec table, which are the plan's estimate until the ladder is built. sizes/column16.yaml stores the figures of the run it records. There the least room above the saturation edge is 341.6 mV (a write at ff, 268.1 uA and a 253.5 mV drop), against the 100 mV needed. tests/test_rail.py holds the drop and the current units against hand calculations for one and eight columns, the write current against one clamp run alone, and the count levels, clamp thresholds and count currents at tt against a second simulation of its own. Since the repairs of the third review the count runs carry the whole column's load (R17). The one-input count with the clamp row is not in the budget, because the clamp row is not built. Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
+     - Partly. The sizing step (`sopwise size`) evaluates the budget at every corner for a write, a two-row count of 1 and a count of 2, for one column and for eight on one ladder. It takes each access's rail current from ngspice on the schematic cell with an ideal VCL at the default tap and the bitline load of the column, and the tap's 7 kOhm and 2 pF from the spec table, which are the plan's estimate until the ladder is built. sizes/column16.yaml stores the figures of the run it records. There the least room above the saturation edge is -88.7 mV (a write at ff, 465.6 uA and a 566.1 mV drop with the count study's 1.26/0.42 um clamps and the 1.3 ns word line), against the 100 mV needed, and the miss is listed (sopwise-review:rail_room_write_ff). Before the count study it was 341.6 mV. tests/test_rail.py holds the drop and the current units against hand calculations for one and eight columns, the write current against one clamp run alone, and the count levels, clamp thresholds and count currents at tt against a second simulation of its own. Since the repairs of the third review the count runs carry the whole column's load (R17). The one-input count with the clamp row is not in the budget, which takes the rail current of a cell on an ideal rail; the count study's runs carry it on the real rail (R29). Step 6 adds the count bench, which writes and then counts back to back at 10 ns at every corner and prints rail_drop.
    * - R2. The count comparators have no input headroom
      - At sf, -40 C and 1.62 V the PMOS threshold is near 1.0 V while counts 1 and 2 sit near 0.53 V and 0.31 V. A PMOS input pair then has under 20 mV of overdrive at VTH1 and little or none at VTH2, so the latches decide on their offsets.
      - serious
@@ -141,17 +141,17 @@ The plan answered case 1 with the clamp row, one timing set for all corners, cou
      - With the clamp row equal to the cell's clamps, the one-input count 1 level is one cell against two clamps. The trial put the count 2 and one-input count 1 levels at 0.359 and 0.514 V at tt, 0.299 and 0.412 V at fs, and 0.413 and 0.619 V at ff. A VTH2 ratio that keeps 50 mV at fs must be at most 0.2235 of VDD, and one that keeps 50 mV at ff at least 0.2338, so no tap exists and the best leaves 40 mV. In the 1.52 V phase of the supply square at fs the level sits about 7 mV from VTH2.
      - serious
      - The clamp row is sized on its own. In the trial, twice the width left 70 mV and three times 121 mV. The count study checks one VTH2 ratio against every level at all five corners and both phases of the supply square before the ladder and comparators are sized.
-     - Open. The count study of step 4 sizes the clamp row and checks the VTH2 ratio on the schematic. count_margin and supply_reads on the extracted column follow with the column of step 5 and the count and supply benches of step 6.
+     - Partly. The count study (study *Count levels with mismatch*) sizes the clamp row on its own (2.5/0.42 um against 1.26/0.42 um cell clamps) and fits one VTH2 ratio against every nominal level at all five corners, both strobe ends and both phases of the supply square; `sopwise size` repeats the fit and holds the least margin to the table's 50 mV, writing nothing below it. In the run of `make size DESIGN=column16` in the tree of the commit that adds the study, VTH2 is 0.2576 of the mean supply and the least margin 50.1 mV (ss, high phase, count 2 at the early strobe). tests/test_count.py holds the levels at tt against a DC balance of the device currents and the fit against hand values. count_margin and supply_reads on the extracted column follow with the column and the count and supply benches.
    * - R14. The count disturb is checked at fs, but it is worst at sf
      - In this kit's library sf has the fast nfet and the slow pfet. The disturb is an access nfet pulling down a node held by a pfet, so it is worst at sf and -40 C. In a two-row count with weights 1 and 0, the trial kept both cells at tt, ss, ff and fs, but the row storing 0 was written within the 1 ns word line at sf, in all twelve cell and clamp sizings tried and for VCL taps of 0.7 to 0.9 VDD.
      - serious
      - count_data_kept_mc runs at tt, sf and fs, as the specification now holds. The count disturb study runs at sf and -40 C on the two-row count 1 level. The disturb becomes a sizing condition of the cell's pull-up, checked against T_C at fs. A later schematic trial of the plan (pull-up 1.26/0.17 um, access 0.42/0.15 um, ideal driver) gave T_C at fs of 168 ps. DWL stays raised for one input only, and a lower word-line level for counts would be an architecture change for review.
-     - Open. The count study of step 4 adds the disturb at sf and the pull-up sizing. The count bench of step 6 runs count_data_kept at five corners and in 30 samples at tt, sf and fs, and step 10 adds the disturb study.
+     - Partly, and unmet. The count study runs the two-row count 1 at sf in 30 samples and the disturb trip in 300 samples a phase. No point it found holds the disturb: at the committed point a raised row flips in all 30 samples at sf in the low phase of the supply square, and the level of holding cells lies 27.8 mV under the mean trip (-3.1 sigma). signoff/pending lists it (sopwise-review:count_point, sopwise-review:count_disturb_margin). The count bench on the extracted column is not built.
    * - R15. An early strobe flatters the one-input count 1 level
      - The one-input count 1 level falls towards VTH2 from above and settles slowly. With about 35 fF of bitline at ss, BLB is 0.527 V at 0.7 ns and 0.447 V at 0.9 ns, so a strobe at the early end of a 0.2 ns tolerance overstates the count margin by 60 to 80 mV. Decode was never tried at the late end, where a count 1 can read as 2.
      - serious
      - A margin or decision that either end can hurt is measured at both ends of the strobe tolerance and the worse is kept. data_kept uses the long end of the word-line pulse. The early end of the strobe must follow the settling time at ss on the extracted column, and the CI budget books the extra runs.
-     - Open. The column benches of step 5 and the count bench of step 6 run at both strobe ends.
+     - Partly. The count study and the sizing step's count runs read every level at both strobe ends, measured from the word line's 50 % point, on the long word line, and keep the worse. The levels at ss and fs settle 1200 to 1250 ps after the word line, after the early strobe at 1150 ps, so the point needs the strobe 100 ps later, which is listed (sopwise-review:count_settle_ss). The column benches and the count bench are not built.
    * - R16. An nfet capacitor on the VTH2 tap gives about half its capacitance
      - At 0.40 V a 5/4 um nfet_01v8 gives 3.9 to 5.2 fF/um2 (lowest at ff and sf) against 7.8 fF/um2 near 1.4 V. A capacitor sized from gate area lets eight strobes move VTH2 by 1.5 to 2 times the 10 mV target, and the array bench only printed the move.
      - minor
@@ -161,7 +161,7 @@ The plan answered case 1 with the clamp row, one timing set for all corners, cou
 Findings of the third review
 ----------------------------
 
-The third round of *Design review of the column plan* read main at commit f47f44a with simulations of the extracted blocks, rendered layouts and eighteen deliberate slips in a copy of the sizing code. This table covers R17 to R20, the findings on the sizing step. R21 to R28 belong to the repairs of the periphery and the track plan and to the count study, and are not covered here. The figures in the last column come from the runs of `make size` in the tree of commit 9e860d4 that wrote the committed sizes/column16.yaml and sizes/column8.yaml, which every CI run reproduces, unless the row names another run.
+The third round of *Design review of the column plan* read main at commit f47f44a with simulations of the extracted blocks, rendered layouts and eighteen deliberate slips in a copy of the sizing code. This table covers R17 to R20, the findings on the sizing step. R21 to R27 belong to the repairs of the periphery and the track plan and are not covered here, and R28 is in the section on the count point. The figures in the last column come from the runs of `make size` in the tree of commit 9e860d4, which wrote sizes/column16.yaml and sizes/column8.yaml at the sizes before the count study, unless the row names another run. The count study changed the cell, the clamp row and the write driver, so the committed files now hold other figures (README, section "Sizing"); the tests named here run on the committed files.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The third round of *Design review of the column plan* read main at commit f47f44
    * - R17. The bitline load is counted from the cells alone
      - A charge measurement on the extracted column at sf gave 28.0 fF for 16 cells, 37.6 fF with the precharge and write driver and 44.9 fF with the sense amplifier too, while the sizing step used 27.2 fF for the precharge, the rail runs and the wire.
      - serious
-     - The sizing step measures the whole column's load at every corner: one row's devices and wire times the row count, the larger BL or BLB capacitance of each periphery block at rest, and the wire over the periphery's modelled height. The precharge equation, the restore runs, the rail runs and the common-mode read all use it. The clamp row is not built, so it is not in the load yet.
+     - The sizing step measures the whole column's load at every corner: one row's devices and wire times the row count, the larger BL or BLB capacitance of each periphery block at rest, and the wire over the periphery's modelled height. The precharge equation, the restore runs, the rail runs and the common-mode read all use it. The clamp row's schematic now adds its devices, and the wire runs over it as one more row of cell pitch.
      - The load at the precharge level is 55.31 fF at sf for 16 rows and 41.33 fF for 8 (55.13 to 60.06 fF and 41.06 to 44.31 fF over the corners). tests/test_column.py::test_column_load_against_a_charge_measurement holds both against the charge that lowers BL by 20 mV at sf, within 2 % (55.28 fF and 41.67 fF in its run in the tree of commit 48db70e, against 55.31 fF and 41.71 fF from the same netlists, whose 8-row column carries the 16-row column's 0.89 um precharge). tests/test_bitline.py::test_device_capacitance_hand_value holds one row's devices against the model's junction and overlap parameters in fF, tests/test_column.py::test_load_table_hand_sum the sum and the wire in fF, and tests/test_column.py::test_block_height_matches_the_drawn_block the height model against the committed abstracts. The figure is small-signal and on the schematic. It is 10 fF above the review's 44.9 fF, most of it in the sense amplifier, whose isolation devices join the latch nodes to the bitline at the precharge level and let them go as it falls. No extracted column is built yet to compare with.
    * - R18. The precharge size is reported without a simulation, and misses its claim at sf
      - A square-law size claimed a restore from 0 V within a quarter of the PRE_B window (1.7 ns), but the extracted column at sf took 2.21 ns to 0.9 VDD and 2.57 ns to 0.95 VDD.
@@ -193,3 +193,48 @@ The third round of *Design review of the column plan* read main at commit f47f44
      - Every reported figure gets the house tests in its own unit: a case just past each limit, both orders where a worst is picked, a missing or garbled input that fails, and one point against a hand calculation or a second simulation.
      - tests/test_bitline.py compares in fF. tests/test_periphery.py holds the write trip against a slow BL ramp and the written verdict at VDD/2, and the level run now fails when the cell does not start holding Q. tests/test_cellsize.py holds the thresholds against a DC sweep and k' against the drain current, and refuses garbled operating points. tests/test_rail.py holds the count runs and the eight-column budget, tests/test_sense_study.py the common mode against given levels, tests/test_lef.py the LEF writer's obstructions, and tests/test_spec.py a supply outside 1.62 V to 1.98 V. Slips of the review's kinds were planted one at a time in scratch copies during this work (24 in the write, operating-point and bitline code, 58 in the rail, common-mode and LEF code), and each made at least one test fail. The review's own eighteen slips were not run here and are left to the next review.
 
+
+Findings on the count point
+---------------------------
+
+R28 of the third round and R29 to R33 of the fourth round of *Design review of the column plan* concern the count point. The count study (study *Count levels with mismatch*) answers them on the schematic. Its figures come from its samples stage on the committed rule on 2026-12-25 and from the run of `make size DESIGN=column16` in the tree of the commit that adds the study, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R28. The plan's count point does not survive mismatch
+     - With 0.42/0.15 um access devices and clamps, a raised row flipped in 17 of 30 samples at sf, and the least distance to VTH2 was 22 mV at tt and -8 mV at fs.
+     - serious
+     - Every point is judged with the kit's mismatch in, in 30 fixed-seed samples, on the whole column's load.
+     - Partly. The study's driver (sopwise/count_study.py) runs the count sequence in 30 samples at every corner, the disturb trip in 300 samples a phase at sf and T_C at fs in each sample. The committed point keeps every cell in 30 samples at tt, ss, ff and fs, with a least margin of 54.1 mV at tt and 49.7 mV at fs in them, but flips a raised row in all 30 samples at sf in the low phase of the supply square. The disturb is unmet and listed (sopwise-review:count_point).
+   * - R29. A 0.7 VDD tap leaves the wider clamps no rail room
+     - At a 0.7 VDD tap the wider clamps' drop through 7 kOhm is 160 to 540 mV, against 60 to 260 mV of room.
+     - serious
+     - The tap stays at the table's 0.9 VDD, and the count is judged on the real rail right after a write.
+     - Yes for the count runs, which carry the tap through 7 kOhm and 2 pF and count right after a write; VCL fell to 1184 mV at sf. The sizing step's periodic-drop budget still leaves -88.7 mV for a write at ff with these clamps and the 1.3 ns word line, which is listed (sopwise-review:rail_room_write_ff) for the ladder.
+   * - R30. The write driver was sized for the old clamp
+     - The wider clamps raise the held level to about 90 mV against a 182 mV trip at fs, and the plan's first point did not write at fs through the project's driver.
+     - serious
+     - The write driver is a knob of the count rule, and the write is judged against the driver's held level and by T_C at fs in 30 samples.
+     - On the schematic. The rule takes 5.0/0.15 um enable and data devices, the widest the periphery draws. At fs the driver holds BL at 71.6 mV against a trip of 145.7 mV, and T_C is 372 ps on nominal devices and 354 to 474 ps over 30 samples. The extracted driver is not yet run (sopwise-review:write_driver_extracted).
+   * - R31. The point's thresholds were fitted on a lighter bitline
+     - The wider devices bring the load to about 65 fF, so the levels settle later than the trials' strobe.
+     - serious
+     - The study fits the thresholds on the load of each point's own sizes and reads both strobe ends.
+     - On the schematic. The committed point's load is 87.5 to 97.8 fF. The spec tables' word line now falls at 2.30 ns and CMP_EN rises at 2.25 ns, and the levels at ss and fs still settle 100 ps after the early strobe (sopwise-review:count_settle_ss).
+   * - R32. VTH1 sits at VCL, the level a count 0 falls to once the clamps turn on
+     - At a 0.7 VDD tap the clamps on a precharged bitline are near threshold, and a rail drop or the high phase of the square turns them on.
+     - serious
+     - The 0.9 VDD tap, and the count 0 level checked with the rail at its lowest and in the high phase.
+     - On the schematic. The count 0 level stays at least 478 mV above VTH1 at every corner and phase (fs, low phase), with the rail as low as 1184 mV at sf.
+   * - R33. The point's disturb room is 3 to 4 sigma, not six
+     - 56 mV of room against a level sigma of 10 to 11 mV.
+     - serious
+     - The disturb room is measured as a number against six sigma of the trip from 300 samples.
+     - Measured, and unmet. The committed point's trip sigma is 9.0 to 9.1 mV over 300 samples a phase, and its room is -2.3 mV (high phase) and -27.8 mV (low phase). No point found reaches six sigma (sopwise-review:count_disturb_margin).

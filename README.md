@@ -78,7 +78,7 @@ sopwise size specs/column16.yaml --rows 16 --bias default
 
 The table is read first, and a bad table, a `--rows` that differs from the table's row count or a bias that the table does not list stops the tool with one message before any simulation runs. The step then runs these stages, printing its progress:
 
-1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, and works out the least beta ratio from the square-law read condition and the largest pull-up ratio from the write condition, at the worst corner of each. It records both ratios, but it takes the sizes of the cell's pull-down, pull-up, access and clamp devices and of the clamp row from the count rule (below).
+1. It takes the threshold and transconductance of both device types from ngspice operating points at every corner of the table, and works out the least beta ratio from the square-law read condition and the largest pull-up ratio from the write condition, at the worst corner of each. It records both ratios, but it takes the sizes of the cell's pull-down, pull-up, access and clamp devices and of the clamp row from the count rule (below), and stops on a rule size that the layout cannot draw.
 2. It types out and netlists the cell schematic at those sizes.
 3. It measures the capacitance that one row puts on a bitline, from the device models by an AC run on one cell with its word line off, and adds a wire estimate for a met1 bitline of the row pitch between two grounded met1 neighbours at the least space. The wire estimate uses the met1 coefficients of the kit's Magic technology file. The row pitch comes from a model of the drawn cell, 3.045 um plus the widths of the clamp, access, pull-down and pull-up devices that its layout script stacks up its height.
 4. It sizes the precharge and the sense amplifier from their equations (below), the precharge first on the load of the cells alone, and takes the write driver's enable and data devices from the count rule. The write driver's equation still runs, and its figures are recorded. A periphery size that the layout cannot draw stops the tool.
@@ -200,6 +200,8 @@ The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave 
 
 Every cell kept its data in both columns.
 
+The same decks, in fixed-seed mismatch samples, and the search that chose the rule belong to the count study, which runs outside CI: `python3 -m sopwise.count_study POINTS.json --stage nominal|samples|search` judges each count rule of a JSON list (study *Count levels with mismatch*). It adds the disturb trip of 30-cell decks at sf, T_C at fs by bisection through the write driver, and the count sequence in 30 samples at the chosen corners, and it writes one record a point to build/studies/count/results.jsonl. In its runs no point met every condition: the committed rule's raised rows flip at sf in the low phase of the supply square in every sample (signoff/pending, sopwise-review:count_point).
+
 ### Runs
 
 Every simulation goes through one runner (sopwise/ngspice.py). It runs ngspice in batch mode with one thread in a folder of its own, with the kit's compatibility mode set, and runs as many at once as the process has cores. Each run is bounded by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), never by seconds. A run fails, with its log kept in build/size/DESIGN, where ngspice exits with an error or prints an error line, a measure fails, a figure line holds no number, or an expected figure is not printed. Every run loads its corner's section of the kit's library as the section's own lines, with full include paths and, for a corner with high or low passives, the resistor and capacitor files of that passive corner swapped in. A `.lib` call of the section would give the same figures (tests/test_ngspice.py) but makes ngspice read the model files of every section, which took about 4 s of each run.
@@ -272,7 +274,7 @@ The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where 
 
 ## Layout
 
-At the sizes before the commit that adds the count study, the cell is 2.400 um wide and 5.235 um tall (12.564 um2, from the signoff stage of the pinned CI run in the CI budget page). BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
+At the count rule's sizes the cell is 2.540 um wide and 8.505 um tall (21.603 um2, from the signoff run in the tree of the commit that adds the count study); before the study it was 2.400 by 5.235 um (12.564 um2). Its height is the row pitch of the sizing's model, 3.045 um plus the widths of the clamp, access, pull-down and pull-up devices, and its width grows with the access device's length. BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
 
 Cells abut mirrored in rows and columns. The abutment tile sopwise_cell_tile3x3 places three rows of three cells so that every edge of the cell meets its mirror image: rows 0 and 1 meet at their VDD edges, rows 1 and 2 at their word-line edges, and the columns meet at both side edges. signoff judges the tile with DRC and LVS like any block. Rows 0 and 1 share one VDD rail and row 2 has its own, so the tile's VDD comes in two labelled pieces that a column joins above.
 
@@ -280,12 +282,12 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 
 | Block | Drawn size (um) | Area (um2) |
 |---|---|---|
-| sopwise_cell | 2.400 x 5.235 | 12.564 |
-| sopwise_precharge | 2.400 x 6.840 | 16.416 |
-| sopwise_write | 2.400 x 23.400 | 56.160 |
-| sopwise_sense | 2.400 x 28.400 | 68.160 |
+| sopwise_cell | 2.540 x 8.505 | 21.603 |
+| sopwise_precharge | 2.540 x 8.400 | 21.336 |
+| sopwise_write | 2.540 x 26.760 | 67.970 |
+| sopwise_sense | 2.540 x 28.400 | 72.136 |
 
-The sizes are those of the signoff stage of the pinned CI run in the CI budget page. The table gives the blocks drawn at the sizes before the commit that adds the count study. The drawn sizes change with the count rule's sizes, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
+The sizes are those of the committed abstracts and of the signoff run in the tree of the commit that adds the count study. The drawn sizes change with the sizes file, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
 
 ### The layout check
 
