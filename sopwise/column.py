@@ -55,12 +55,13 @@ let on_{node} = -imag(i(v{node})) / (2 * pi * {frequency:g})
 echo "{node}_f = $&on_{node}"
 alter @v{node}[acmag]=0"""
 
-# One column: the cells, the clamp row, the bitline wire, the precharge, the
-# write driver and the sense amplifier; every row but row 0 keeps its word
-# line at 0 V, and DWL stays at 0 V.
-COLUMN_SUBCKT = """.subckt sopwise_column bl blb wl we din pre_b sae vcl vdd vss
+# One column: the cells, the clamp row on DWL, the bitline wire, the
+# precharge, the write driver and the sense amplifier. The cell lines put
+# rows 0 to 2 on wl0 to wl2 or on VSS; every other row keeps its word line
+# at 0 V.
+COLUMN_SUBCKT = """.subckt sopwise_column bl blb wl0 wl1 wl2 dwl we din pre_b sae vcl vdd vss
 {cells}
-xclamp bl blb vss vcl vss sopwise_clamp
+xclamp bl blb dwl vcl vss sopwise_clamp
 cwire_bl bl vss {wire:.6g}
 cwire_blb blb vss {wire:.6g}
 xprecharge bl blb pre_b vdd vss sopwise_precharge
@@ -84,9 +85,9 @@ vwl wl 0 pwl(0 0 {wl_rise:g} 0 {wl_rise_end:g} {vdd:g} {wl_fall:g} {vdd:g} {wl_f
 vsae sae 0 pwl(0 0 {sae_rise:g} 0 {sae_rise_end:g} {vdd:g} {sae_fall:g} {vdd:g} {sae_fall_end:g} 0)
 vhigh high 0 {vdd:g}
 {column}
-xlow bl_low blb_low wl wl vss pre_b sae vcl vdd vss sopwise_column
-xhigh bl_high blb_high wl wl high pre_b sae vcl vdd vss sopwise_column
-xrest bl_rest blb_rest vss vss vss pre_rest vss vcl vdd vss sopwise_column
+xlow bl_low blb_low wl vss vss vss wl vss pre_b sae vcl vdd vss sopwise_column
+xhigh bl_high blb_high wl vss vss vss wl high pre_b sae vcl vdd vss sopwise_column
+xrest bl_rest blb_rest vss vss vss vss vss vss pre_rest vss vcl vdd vss sopwise_column
 .ic v(bl_low)={vdd:g} v(blb_low)={vdd:g} v(bl_high)={vdd:g} v(blb_high)={vdd:g} v(bl_rest)=0 v(blb_rest)=0
 {states}
 .control
@@ -181,8 +182,8 @@ def load_table(rows, corners, cell_rows, load_figures, heights, pitch):
 
 
 def cell_lines(rows):
-    """Return the cell instances of the column subcircuit; row 0 is on wl, the others on VSS."""
-    return "\n".join(f"xc{index} bl blb {'wl' if index == 0 else 'vss'} vcl vdd vss sopwise_cell"
+    """Return the cell instances of the column subcircuit; row 0 is on wl0, the others on VSS."""
+    return "\n".join(f"xc{index} bl blb {'wl0' if index == 0 else 'vss'} vcl vdd vss sopwise_cell"
                      for index in range(rows))
 
 

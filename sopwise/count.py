@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from sopwise.column import COLUMN_SUBCKT as COLUMN
 from sopwise.ngspice import Corner, RunError
 
 WEIGHTS = ((0, 0), (0, 1), (1, 0), (1, 1))
@@ -53,16 +54,6 @@ SETTLE_STEP = 0.05e-9
 
 # A level has settled once it stays within this much of its last sample
 SETTLED = 0.01
-
-COLUMN = """.subckt sopwise_count_column bl blb wl0 wl1 wl2 dwl we din pre_b vcl vdd vss
-{cells}
-xclamp bl blb dwl vcl vss sopwise_clamp
-cwire_bl bl vss {wire:.6g}
-cwire_blb blb vss {wire:.6g}
-xprecharge bl blb pre_b vdd vss sopwise_precharge
-xwrite bl blb din we vdd vss sopwise_write
-xsense bl blb vss dout vdd vss sopwise_sense
-.ends"""
 
 DECK = """* sopwise two-row count, supply square in its {phase} phase{sample_note}
 {seed}.param supply={vdd:g}
@@ -286,8 +277,8 @@ def deck(corner, phase, timing, tap, rail, wire, seed=None, rows=ROWS):
                      f"rth_{tag} tap_{tag} rail_{tag} {rail.thevenin:g}\n"
                      f"cdec_{tag} rail_{tag} 0 {rail.decoupling:g}\n"
                      f"vrail_{tag} rail_{tag} vcl_{tag} 0")
-        columns.append(f"x{tag} bl_{tag} blb_{tag} wl0 wl1 wl2 dwl we din pre_b vcl_{tag} vdd vss "
-                       "sopwise_count_column")
+        columns.append(f"x{tag} bl_{tag} blb_{tag} wl0 wl1 wl2 dwl we din pre_b vss vcl_{tag} vdd vss "
+                       "sopwise_column")
         bitlines += [f"v(bl_{tag})={{supply}}", f"v(blb_{tag})={{supply}}",
                      f"v(rail_{tag})={tap * vdd:.6g}"]
         states.append(initial_states(tag, weights, rows))

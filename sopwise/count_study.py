@@ -63,7 +63,7 @@ rth tap rail {thevenin:g}
 cdec rail 0 {decoupling:g}
 vrail rail vcl 0
 {column}
-xcol bl blb wl0 vss vss vss we din pre_b vcl vdd vss sopwise_count_column
+xcol bl blb wl0 vss vss vss we din pre_b vss vcl vdd vss sopwise_column
 .ic v(bl)={vdd:g} v(blb)={vdd:g} v(rail)={rail:.6g}
 {states}
 .control

@@ -164,7 +164,7 @@ vdd vdd 0 {{supply}}
 vss vss 0 0
 vcl vcl 0 {{0.9*supply}}
 {column}
-xcolumn bl blb vss vss vss vdd vss vcl vdd vss sopwise_column
+xcolumn bl blb vss vss vss vss vss vss vdd vss vcl vdd vss sopwise_column
 vblb blb 0 {{supply}}
 vbl bl 0 pwl(0 {{supply}} 1n {{supply}} 2n {{supply-{swing}}})
 .control

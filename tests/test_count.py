@@ -3,6 +3,7 @@ import math
 
 import pytest
 
+from count_runs import count_run
 from sopwise import count, count_study
 from sopwise.ngspice import RunError, parse_figures
 from sopwise.spec import Edge, Timing
@@ -15,30 +16,7 @@ LEVEL = {0: 1.8, 1: 0.7, 2: 0.45}
 
 def run_figures(level=None, q=None, rows=16):
     """Return the figures of one count run with every level at LEVEL and every cell kept."""
-    level = level or {}
-    figures = {}
-    times = count.settle_times(count.strobe_window(TIMING))
-    for weights in count.WEIGHTS:
-        tag = f"w{weights[0]}{weights[1]}"
-        for inputs in count.INPUTS:
-            stem = count.name(weights, inputs)
-            value = level.get(stem, LEVEL[count.count_of(inputs, weights)])
-            for end in ("early", "late", "bl_late"):
-                figures[f"{stem}_{end}"] = value
-            figures[f"{stem}_vcl_early"] = figures[f"{stem}_vcl_late"] = 1.5
-            if sum(inputs):
-                for index in range(len(times)):
-                    figures[f"{stem}_s{index}"] = value
-                figures[f"{stem}_rail_a"] = 1e-4
-            for row in count.COUNT_ROWS:
-                figures[f"{stem}_q{row}"] = VDD * weights[row]
-                figures[f"{stem}_held{row}"] = VDD
-        for index, (kind, step) in enumerate(count.SEQUENCE):
-            if kind == "write":
-                figures[f"{tag}_write{index}_q"] = VDD * step
-                figures[f"{tag}_write{index}_rail_a"] = 2e-4
-        for row, want in enumerate(count.stored_after(weights, rows)):
-            figures[f"{tag}_end_q{row}"] = VDD * want
+    figures = count_run(VDD, LEVEL, TIMING, rows, by_stem=level)
     figures.update(q or {})
     return figures
 
@@ -210,7 +188,7 @@ def test_deck_raises_only_the_count_rows():
     lines = [line for line in deck.splitlines() if line.startswith("xc") and line[2].isdigit()]
     assert len(lines) == 16
     assert [line.split()[3] for line in lines[:4]] == ["wl0", "wl1", "wl2", "vss"]
-    assert "sopwise_clamp" in deck and deck.count("sopwise_count_column\n") >= 4
+    assert "sopwise_clamp" in deck and deck.count(" sopwise_column\n") >= 4
 
 
 def count_study_rail():

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from count_runs import count_run
 from sopwise import count, rail, size
 from sopwise.spec import read_spec
 
@@ -40,29 +41,7 @@ def table(tmp_path, limits=None, corners=("tt", "sf")):
 
 def count_figures(vdd, rows=16, levels=None, lost=()):
     """Return the figures of one count run: every cell kept unless named in lost."""
-    levels = {**COUNT_LEVELS, **(levels or {})}
-    figures = {}
-    times = count.settle_times(count.strobe_window(read_spec(TABLE).timing))
-    for weights in count.WEIGHTS:
-        tag = f"w{weights[0]}{weights[1]}"
-        for inputs in count.INPUTS:
-            stem = count.name(weights, inputs)
-            value = levels[count.count_of(inputs, weights)] or vdd
-            for end in ("early", "late", "bl_late"):
-                figures[f"{stem}_{end}"] = value
-            figures[f"{stem}_vcl_early"] = figures[f"{stem}_vcl_late"] = 0.85 * vdd
-            if sum(inputs):
-                figures.update({f"{stem}_s{index}": value for index in range(len(times))})
-                figures[f"{stem}_rail_a"] = 1e-4
-            for row in count.COUNT_ROWS:
-                figures[f"{stem}_q{row}"] = vdd * weights[row]
-                figures[f"{stem}_held{row}"] = vdd
-        for index, (kind, step) in enumerate(count.SEQUENCE):
-            if kind == "write":
-                figures[f"{tag}_write{index}_q"] = vdd * step
-                figures[f"{tag}_write{index}_rail_a"] = 2e-4
-        for row, want in enumerate(count.stored_after(weights, rows)):
-            figures[f"{tag}_end_q{row}"] = vdd * want
+    figures = count_run(vdd, {**COUNT_LEVELS, **(levels or {})}, read_spec(TABLE).timing, rows, vcl=0.85 * vdd)
     for key in lost:
         figures[key] = vdd - figures[key]
     return figures
