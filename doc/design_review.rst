@@ -141,7 +141,7 @@ The plan answered case 1 with the clamp row, one timing set for all corners, cou
      - With the clamp row equal to the cell's clamps, the one-input count 1 level is one cell against two clamps. The trial put the count 2 and one-input count 1 levels at 0.359 and 0.514 V at tt, 0.299 and 0.412 V at fs, and 0.413 and 0.619 V at ff. A VTH2 ratio that keeps 50 mV at fs must be at most 0.2235 of VDD, and one that keeps 50 mV at ff at least 0.2338, so no tap exists and the best leaves 40 mV. In the 1.52 V phase of the supply square at fs the level sits about 7 mV from VTH2.
      - serious
      - The clamp row is sized on its own. In the trial, twice the width left 70 mV and three times 121 mV. The count study checks one VTH2 ratio against every level at all five corners and both phases of the supply square before the ladder and comparators are sized.
-     - Partly. The count study (study *Count levels with mismatch*) sizes the clamp row on its own (2.5/0.42 um against 1.26/0.42 um cell clamps) and fits one VTH2 ratio against every nominal level at all five corners, both strobe ends and both phases of the supply square; `sopwise size` repeats the fit and holds the least margin to the table's 50 mV, writing nothing below it. In the run of `make size DESIGN=column16` in the tree of the commit that adds the study, VTH2 is 0.2576 of the mean supply and the least margin 50.1 mV (ss, high phase, count 2 at the early strobe). tests/test_count.py holds the levels at tt against a DC balance of the device currents and the fit against hand values. count_margin and supply_reads on the extracted column follow with the column and the count and supply benches.
+     - Partly. The count study (study *Count levels with mismatch*) sizes the clamp row on its own (2.5/0.42 um against 1.26/0.42 um cell clamps) and fits one VTH2 ratio against every nominal level at all five corners, both strobe ends and both phases of the supply square; `sopwise size` repeats the fit and holds the least margin to the table's 50 mV, writing nothing below it. In the run of `make size DESIGN=column16` in the tree of commit 048f68c, VTH2 is 0.2576 of the mean supply and the least margin 50.1 mV (ss, high phase, count 2 at the early strobe). tests/test_count.py holds the levels at tt against a DC balance of the device currents and the fit against hand values. count_margin and supply_reads on the extracted column follow with the column and the count and supply benches.
    * - R14. The count disturb is checked at fs, but it is worst at sf
      - In this kit's library sf has the fast nfet and the slow pfet. The disturb is an access nfet pulling down a node held by a pfet, so it is worst at sf and -40 C. In a two-row count with weights 1 and 0, the trial kept both cells at tt, ss, ff and fs, but the row storing 0 was written within the 1 ns word line at sf, in all twelve cell and clamp sizings tried and for VCL taps of 0.7 to 0.9 VDD.
      - serious
@@ -197,7 +197,7 @@ The third round of *Design review of the column plan* read main at commit f47f44
 Findings on the count point
 ---------------------------
 
-R28 of the third round and R29 to R33 of the fourth round of *Design review of the column plan* concern the count point. The count study (study *Count levels with mismatch*) answers them on the schematic. Its figures come from its samples stage on the committed rule on 2026-12-25 and from the run of `make size DESIGN=column16` in the tree of the commit that adds the study, unless a row names another run.
+R28 of the third round and R29 to R33 of the fourth round of *Design review of the column plan* concern the count point. The count study (study *Count levels with mismatch*) answers them on the schematic. Its figures come from its samples stage on the committed rule on 2026-12-25 and from the run of `make size DESIGN=column16` in the tree of commit 048f68c, unless a row names another run.
 
 .. list-table::
    :header-rows: 1

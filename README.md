@@ -274,7 +274,7 @@ The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where 
 
 ## Layout
 
-At the count rule's sizes the cell is 2.540 um wide and 8.505 um tall (21.603 um2, from the signoff run in the tree of the commit that adds the count study); before the study it was 2.400 by 5.235 um (12.564 um2). Its height is the row pitch of the sizing's model, 3.045 um plus the widths of the clamp, access, pull-down and pull-up devices, and its width grows with the access device's length. BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
+At the count rule's sizes the cell is 2.540 um wide and 8.505 um tall (21.603 um2, from the signoff stage of the pinned CI run in the CI budget page, commit 5b5a4f2); before the study it was 2.400 by 5.235 um (12.564 um2). Its height is the row pitch of the sizing's model, 3.045 um plus the widths of the clamp, access, pull-down and pull-up devices, and its width grows with the access device's length. BL, VCL and BLB run vertically on met1, with a VSS shield inside each side edge, so that mirrored neighbours share one shield track. WL runs along the bottom edge and VDD along the top edge on met2, and a met2 VSS rail joins the two shields across the middle. The n-well and both taps lie inside the cell.
 
 Cells abut mirrored in rows and columns. The abutment tile sopwise_cell_tile3x3 places three rows of three cells so that every edge of the cell meets its mirror image: rows 0 and 1 meet at their VDD edges, rows 1 and 2 at their word-line edges, and the columns meet at both side edges. signoff judges the tile with DRC and LVS like any block. Rows 0 and 1 share one VDD rail and row 2 has its own, so the tile's VDD comes in two labelled pieces that a column joins above.
 
@@ -287,7 +287,7 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 | sopwise_write | 2.540 x 26.760 | 67.970 |
 | sopwise_sense | 2.540 x 28.400 | 72.136 |
 
-The sizes are those of the committed abstracts and of the signoff run in the tree of the commit that adds the count study. The drawn sizes change with the sizes file, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
+The sizes are those of the committed abstracts and of the signoff stage of the pinned CI run in the CI budget page (commit 5b5a4f2). The drawn sizes change with the sizes file, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
 
 ### The layout check
 

@@ -94,7 +94,7 @@ The chosen point has the best rank of every point that met the nominal checks: a
 The figures below come from two sources:
 
 - The samples stage of `python3 -m sopwise.count_study` on that rule on 2026-12-25, with all five corners, 30 seeds and 300 trips a phase.
-- The run of `make size DESIGN=column16` in the tree of the commit that adds this study, which wrote sizes/column16.yaml and which CI repeats.
+- The run of `make size DESIGN=column16` in the tree of commit 048f68c, which wrote sizes/column16.yaml and which CI repeats.
 
 ### Nominal levels
 
@@ -138,7 +138,7 @@ In the count runs at sf:
 ### Write, read SNM and rail
 
 - **Write at fs.** On nominal devices the driver held BL at 71.6 mV against a DC write trip of 145.7 mV, a margin of 74.1 mV. T_C at fs was 372 ps on nominal devices and 354 to 474 ps over the 30 samples. Every sample wrote within 500 ps, and the bisections took 741 runs.
-- **Read SNM.** The least on the schematic was 356.5 mV at sf. The signoff run on the extracted cell in the same tree gave 363.0 mV at sf.
+- **Read SNM.** The least on the schematic was 356.5 mV at sf. The extracted cell gave 363.0 mV at sf in the signoff stage of the pinned CI run of commit 5b5a4f2 (CI budget page).
 - **Rail.** The rail current of a count 2 on the real rail ranges from 65.3 uA (ss, low phase) to 370.9 uA (ff, high phase), and that of a write reaches 382.8 uA at ff. That is up to 2.6 and 2.7 times the plan's estimate of 140 uA for a count.
   - In the count runs VCL fell to 1184 mV at sf, 274 mV under the tap's 1458 mV.
   - The sizing step's periodic-drop budget, with the 1.3 ns word line and an ideal-VCL current, leaves -88.7 mV of room above the saturation edge for a write at ff (465.6 uA, a 566.1 mV drop). The 7 kOhm and 2 pF of the spec table are therefore too weak for this point. The ladder issue sizes the rail for it.
@@ -152,7 +152,7 @@ The count 2 at the early strobe sets the least margin at ss and fs. To settle, t
 
 ### Area
 
-The drawn cell is 2.540 by 8.505 um, 21.603 um2 (signoff run in the tree of the commit that adds this study), against 12.564 um2 before. The column's bitline runs 208.1 um (16 rows, the clamp row taken as one more row, and the periphery). Its load is 87.5 to 97.8 fF over the corners, against 55.1 to 60.1 fF before.
+The drawn cell is 2.540 by 8.505 um, 21.603 um2 (the signoff stage of the pinned CI run of commit 5b5a4f2 in the CI budget page), against 12.564 um2 before. The column's bitline runs 208.1 um (16 rows, the clamp row taken as one more row, and the periphery). Its load is 87.5 to 97.8 fF over the corners, against 55.1 to 60.1 fF before.
 
 ## What binds
 

@@ -31,7 +31,7 @@ The spec_*.yaml files are spec tables that each break the format in one way, nam
 
 ## Count level samples
 
-count_tt_samples.json holds BLB of the count of 2 (weights 1 and 1, inputs 1 and 1) at the late strobe, at tt in the high phase of the supply square, in each of 30 fixed-seed mismatch samples, with the lowest VCL at a strobe. It was written from the run logs of the samples stage of `python3 -m sopwise.count_study` on the count rule of sizes/column16.yaml, on 2026-12-25 in the working tree of the commit that adds the count study (study *Count levels with mismatch*). tests/test_count.py holds its sigma against the sigma that the kit's threshold mismatch predicts for the level. A change of the count rule makes it stale; rerun the samples stage and write the file again.
+count_tt_samples.json holds BLB of the count of 2 (weights 1 and 1, inputs 1 and 1) at the late strobe, at tt in the high phase of the supply square, in each of 30 fixed-seed mismatch samples, with the lowest VCL at a strobe. It was written from the run logs of the samples stage of `python3 -m sopwise.count_study` on the count rule of sizes/column16.yaml, on 2026-12-25 in the working tree that became commit 048f68c (study *Count levels with mismatch*). tests/test_count.py holds its sigma against the sigma that the kit's threshold mismatch predicts for the level. A change of the count rule makes it stale; rerun the samples stage and write the file again.
 
 ## Read SNM cases
 
