@@ -177,7 +177,8 @@ def settle_precharge(spec, bias, corners, points, blocks, netlist, work, pitch, 
         for name, entry in loads.items():
             say(f"attempt {attempt}: {name} bitline {entry['column_ff']:.2f} fF: cells {entry['cells_ff']:.2f}, "
                 f"precharge {entry['precharge_ff']:.2f}, write {entry['write_ff']:.2f}, "
-                f"sense {entry['sense_ff']:.2f}, clamp row {entry['clamp_ff']:.2f}, periphery wire {entry['periphery_wire_ff']:.2f} fF")
+                f"sense {entry['sense_ff']:.2f}, clamp row {entry['clamp_ff']:.2f}, "
+                f"periphery wire {entry['periphery_wire_ff']:.2f} fF")
 
         # Size the precharge from its equation on that load
         wanted = equation_precharge(points, loads, blocks, spec.timing)
