@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs `.ci/run` on every landing. The run below was made in a clean clone of commit 5b5a4f2 beside the project, with an empty HOME, `CI=true` and the whole of `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-25. Each figure in this page comes from that run, which ended with `SIGNOFF OPEN`, 6 of 6 faults caught and 700 passing tests with 4 listed misses (strict xfails). The commits after 5b5a4f2 in the same issue change documents only.
+CI runs `.ci/run` on every landing. The run below was made in a clean clone of commit 5b5a4f2 beside the project, with an empty HOME, `CI=true` and the whole of `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-25. Each figure in this page comes from that run, which ended with `SIGNOFF OPEN`, 6 of 6 faults caught and 700 passing tests with 4 listed misses (strict xfails). The commits after 5b5a4f2 in the same issue change documents, a test input's comment string and the line breaks of one log message.
 
 ## Time by stage
 
