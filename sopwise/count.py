@@ -279,8 +279,9 @@ def deck(corner, phase, timing, tap, rail, wire, seed=None, rows=ROWS):
                      f"vrail_{tag} rail_{tag} vcl_{tag} 0")
         columns.append(f"x{tag} bl_{tag} blb_{tag} wl0 wl1 wl2 dwl we din pre_b vss vcl_{tag} vdd vss "
                        "sopwise_column")
+        # the rail starts where its tap divides this phase's supply
         bitlines += [f"v(bl_{tag})={{supply}}", f"v(blb_{tag})={{supply}}",
-                     f"v(rail_{tag})={tap * vdd:.6g}"]
+                     f"v(rail_{tag})={tap * phase_supply(vdd, phase):.6g}"]
         states.append(initial_states(tag, weights, rows))
     seed_line = "" if seed is None else f".option seed={seed}\n"
     note = "" if seed is None else f", mismatch sample of seed {seed}"
@@ -355,8 +356,9 @@ def figure(figures, key, where):
 def levels(figures, where):
     """Return the Level of every combination at both strobe ends of one run.
 
-    All 16 combinations must be there, and each level must lie between 0.5 V
-    below ground and 0.5 V above the highest VDD of the square.
+    All 16 combinations must be there, and each level must lie between
+    -0.5 V and 2.5 V, which is 0.5 V outside ground and the highest supply
+    that the kit's 1.8 V devices take (1.98 V).
     """
     found = []
     for weights in WEIGHTS:
@@ -560,6 +562,13 @@ def confirm(corners, figures, timing, rows, phases=tuple(PHASES)):
                              for w in ((0, 1), (1, 0)) for side in ("late", "bl_late"))
             held = min(figure(values, f"{name(w, (1, 1))}_held{row}", where)
                        for w in ((0, 1), (1, 0)) for row in COUNT_ROWS)
+            # a count of 2 and every write draw current from the rail
+            rails = [f"{name((1, 1), (1, 1))}_rail_a"] + [f"w{w[0]}{w[1]}_write{index}_rail_a" for w in WEIGHTS
+                                                          for index, (kind, _) in enumerate(SEQUENCE)
+                                                          if kind == "write"]
+            for key in rails:
+                if not figure(values, key, where) > 0:
+                    raise CountError(f"{where}: {key} is {figure(values, key, where):g} A, so the rail drew nothing")
             table[corner.name][phase] = dict(
                 ranges, disturb_level_mv=round(disturbing * 1e3, 1), disturbed_node_lowest_mv=round(held * 1e3, 1),
                 settle_ps=round(max(settling(values, timing, where).values()) * 1e12, 1),
@@ -657,8 +666,8 @@ def read_pieces(path, names):
     """Return {"v": volts, name: currents into the bitline in A} from the DC run's data file.
 
     Each sense source runs from the sweep into its piece, so its current is
-    the current the piece takes from the bitline; the sign is turned so that
-    a pull is positive and a push negative.
+    the current the piece takes from the bitline: a pull is positive and a
+    push negative as written.
     """
     rows = []
     try:
@@ -705,9 +714,13 @@ def balance(table, pulls, clamps, rows=0, pushes=0, shifted=None):
     shifted names one device whose gate is SHIFT up: "access", "pull_down",
     "clamp" or "row"; one of its kind takes the shifted curve.
     """
+    curves = {"access": "pull_access", "pull_down": "pull_pull_down", "clamp": "clamp_shifted",
+              "row": "row_shifted"}
+    if shifted is not None and shifted not in curves:
+        raise CountError(f"no piece has a shifted {shifted!r} device")
+
     def curve(kind):
-        return {"access": "pull_access", "pull_down": "pull_pull_down", "clamp": "clamp_shifted",
-                "row": "row_shifted"}[kind]
+        return curves[kind]
     total = []
     for index in range(len(table["v"])):
         pull = table["pull_nominal"][index] * pulls

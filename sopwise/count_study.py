@@ -318,24 +318,30 @@ def trip_levels(figures, many, vdd, where):
     return levels
 
 
-def disturb(corner, tap, context, many, work, phase, seed=DISTURB_SEED, mismatch=True):
-    """Return the disturb trip levels in V of many cells at one corner in one phase of the square."""
-    run_corner = count.mismatch_corner(corner) if mismatch else corner
+def disturb(corner, tap, context, many, work, phase, seed=DISTURB_SEED):
+    """Return the disturb trip levels in V of many cells, each its own mismatch draw, at one corner and phase."""
+    run_corner = count.mismatch_corner(corner)
     vdd = count.phase_supply(corner.vdd, phase)
-    folder = Path(work) / f"trip_{corner.name}_{phase}_{many}_{seed if mismatch else 'nominal'}"
-    figures = run_deck(trip_deck(corner, tap, many, vdd, seed if mismatch else None), folder, run_corner,
+    folder = Path(work) / f"trip_{corner.name}_{phase}_{many}_{seed}"
+    figures = run_deck(trip_deck(corner, tap, many, vdd, seed), folder, run_corner,
                        includes=[context["paths"]["cell"]], expect=tuple(f"kept{index}" for index in range(many)))
     return trip_levels(figures, many, vdd, str(folder))
 
 
-def disturb_room(level, trips, sigmas=DISTURB_SIGMAS):
-    """Return (room in V, sigma of the trip in V, room in sigmas) of a count 1 level over the trips."""
+def disturb_room(level, trips):
+    """Return (room in V, sigma of the trip in V, room in sigmas) of a count 1 level over the trips.
+
+    Trips that do not spread at all came from runs that drew no mismatch,
+    so they raise StudyError rather than give an endless room.
+    """
     if len(trips) < 2:
         raise StudyError("the disturb room needs at least two trip samples")
     mean = statistics.fmean(trips)
     sigma = statistics.stdev(trips)
+    if not sigma > 0:
+        raise StudyError(f"the {len(trips)} trip samples do not spread, so no mismatch was drawn")
     room = level - mean
-    return room, sigma, (room / sigma if sigma > 0 else math.inf)
+    return room, sigma, room / sigma
 
 
 def held_level(context, corner, phase, work):

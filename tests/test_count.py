@@ -334,11 +334,16 @@ def test_pieces_file_missing_fails(tmp_path):
         count.read_pieces(tmp_path / "none.txt", ["a"])
 
 
+def straight_table(points, pull_per_volt):
+    """Return pieces that pull pull_per_volt A for each V of bitline against a 300 uA clamp, from 0 V in 1 mV steps."""
+    volts = [index * 1e-3 for index in range(points)]
+    return {"v": volts, "pull_nominal": [v * pull_per_volt for v in volts], "clamp_nominal": [-300e-6] * len(volts),
+            "row_nominal": [0.0] * len(volts), "push_nominal": [0.0] * len(volts)}
+
+
 def test_balance_hand_value():
     print("a pull of 1 uA/mV against a 300 uA clamp balances at 300 mV, two of each at the same level")
-    volts = [index * 1e-3 for index in range(1001)]
-    table = {"v": volts, "pull_nominal": [v * 1e-3 for v in volts], "clamp_nominal": [-300e-6] * len(volts),
-             "row_nominal": [0.0] * len(volts), "push_nominal": [0.0] * len(volts)}
+    table = straight_table(1001, 1e-3)
     assert count.balance(table, 1, 1) * 1e3 == pytest.approx(300.0, abs=1e-6)
     assert count.balance(table, 2, 2) * 1e3 == pytest.approx(300.0, abs=1e-6)
     assert count.balance(table, 1, 2) * 1e3 == pytest.approx(600.0, abs=1e-6)
@@ -346,9 +351,7 @@ def test_balance_hand_value():
 
 def test_balance_outside_the_sweep_fails():
     print("pulls that never reach the clamps' push inside the sweep give no level")
-    volts = [index * 1e-3 for index in range(101)]
-    table = {"v": volts, "pull_nominal": [v * 1e-6 for v in volts], "clamp_nominal": [-300e-6] * len(volts),
-             "row_nominal": [0.0] * len(volts), "push_nominal": [0.0] * len(volts)}
+    table = straight_table(101, 1e-6)
     with pytest.raises(count.CountError):
         count.balance(table, 1, 1)
 
@@ -487,3 +490,30 @@ def test_rule_without_a_device_fails():
     rule = {key: value for key, value in count.RULE.items() if key != "clamp_row"}
     with pytest.raises(count.CountError):
         count.rule_sizes(rule)
+
+
+def test_trips_that_do_not_spread_fail():
+    print("thirty equal trips, as a run without mismatch would give, are refused rather than read as endless room")
+    with pytest.raises(count_study.StudyError):
+        count_study.disturb_room(0.5, [0.2] * 30)
+
+
+def test_unknown_shifted_device_fails():
+    print("a balance asked to shift a device that no piece has is refused, not taken as nominal")
+    table = straight_table(1001, 1e-3)
+    with pytest.raises(count.CountError):
+        count.balance(table, 1, 1, shifted="pull_up")
+
+
+@pytest.mark.parametrize("key", ["w11_i11_rail_a", "w01_write3_rail_a"])
+def test_rail_that_draws_nothing_fails(key):
+    print(f"{key} at 0 A, a count of 2 or a write that drew nothing from the rail, is refused")
+    corners = [count.Corner("tt", "tt", VDD, 27.0)]
+    with pytest.raises(count.CountError):
+        count.confirm(corners, [run_figures(q={key: 0.0}), run_figures()], TIMING, 16)
+
+
+def test_rail_starts_at_its_phase():
+    print("in the low phase the rail starts at the tap of the lowered supply, 0.9 x 1.7 V")
+    deck = count.deck(count.Corner("tt", "tt", VDD, 27.0), "low", TIMING, 0.9, count_study_rail(), 20e-15)
+    assert "v(rail_w00)=1.53 " in deck

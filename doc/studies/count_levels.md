@@ -45,6 +45,8 @@ The study driver is `python3 -m sopwise.count_study` (sopwise/count_study.py). T
 
 Runs take one thread each and a run folder each, and a run that fails fails its point.
 
+The study's own runs (the search and the samples stage) started each rail in the low phase at the tap of the quiet supply, 90 mV too high, which the deck now corrects. On the chosen point the correction moved the nominal levels of the low phase by at most 0.4 mV and its lowest VCL at a strobe by up to 18 mV, and left the ratios and the least margin as they were (runs of `make size` before and after it). The figures of the samples stage and the disturb room below are those of the runs before it, and the nominal table is that of the corrected deck.
+
 The transient step is 50 ps, chosen from a check at the known point at tt. There the levels at steps of 5, 20 and 50 ps agreed within 1 mV, and a run took 51 s, 21 s and 13 s.
 
 ## The known point
@@ -102,16 +104,16 @@ The nominal levels below are in mV over all combinations of each count and both 
 
 | Corner | Phase | Count 0 | Count 1 | Count 2 | Two-row count 1, lowest | Disturbed node, lowest | Settles (ps) | VCL, lowest at a strobe | Rail, count 2 (uA) | Rail, write (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | high | 1813.8 to 1824.3 | 617.0 to 620.9 | 390.5 to 391.6 | 620.4 | 1612.5 | 800 | 1350.8 | 199.3 | 231.2 |
-| tt | low | 1718.7 to 1723.0 | 562.7 to 565.7 | 357.7 to 358.1 | 565.1 | 1512.6 | 850 | 1367.5 | 167.2 | 201.2 |
-| ss | high | 1632.0 to 1641.5 | 552.1 to 569.9 | 352.5 to 354.3 | 552.1 | 1476.9 | 1200 | 1316.1 | 84.8 | 124.0 |
-| ss | low | 1535.6 to 1541.4 | 503.4 to 536.1 | 319.6 to 322.2 | 503.4 | 1389.1 | 1250 | 1319.9 | 65.3 | 103.1 |
-| ff | high | 1989.8 to 2007.6 | 700.0 to 711.5 | 434.6 to 435.8 | 710.9 | 1719.6 | 650 | 1326.7 | 370.9 | 382.8 |
-| ff | low | 1894.5 to 1905.9 | 644.9 to 654.4 | 402.9 to 404.0 | 654.0 | 1636.8 | 600 | 1356.8 | 325.1 | 342.3 |
-| sf | high | 1637.1 to 1646.4 | 508.4 to 523.8 | 320.9 to 321.3 | 523.5 | 1305.9 | 700 | 1184.0 | 206.6 | 231.3 |
-| sf | low | 1536.1 to 1546.1 | 454.6 to 479.7 | 289.0 to 289.4 | 479.7 | 1143.0 | 750 | 1208.5 | 167.1 | 194.6 |
-| fs | high | 1623.6 to 1643.9 | 547.9 to 562.9 | 347.0 to 349.6 | 549.1 | 1499.4 | 1200 | 1314.4 | 86.3 | 125.5 |
-| fs | low | 1526.9 to 1543.2 | 499.1 to 530.5 | 315.3 to 318.3 | 499.1 | 1409.6 | 1250 | 1319.2 | 65.8 | 103.9 |
+| tt | high | 1813.8 to 1824.3 | 617.0 to 620.9 | 390.5 to 391.6 | 620.4 | 1612.5 | 800 | 1350.8 | 199.26 | 231.25 |
+| tt | low | 1718.7 to 1723.0 | 562.7 to 565.5 | 357.4 to 357.8 | 564.9 | 1512.4 | 850 | 1349.1 | 167.14 | 200.50 |
+| ss | high | 1632.0 to 1641.5 | 552.1 to 569.9 | 352.5 to 354.3 | 552.1 | 1476.9 | 1200 | 1316.1 | 84.84 | 124.04 |
+| ss | low | 1535.7 to 1541.4 | 503.3 to 536.0 | 319.3 to 321.9 | 503.3 | 1389.0 | 1250 | 1301.4 | 65.25 | 102.77 |
+| ff | high | 1989.8 to 2007.6 | 700.0 to 711.5 | 434.6 to 435.8 | 710.9 | 1719.6 | 650 | 1326.7 | 370.95 | 382.77 |
+| ff | low | 1894.5 to 1905.9 | 644.8 to 654.2 | 402.6 to 403.6 | 653.7 | 1636.5 | 600 | 1338.8 | 324.92 | 341.28 |
+| sf | high | 1637.1 to 1646.4 | 508.4 to 523.8 | 320.9 to 321.3 | 523.5 | 1305.9 | 700 | 1184.0 | 206.64 | 231.33 |
+| sf | low | 1536.1 to 1546.1 | 454.6 to 479.7 | 288.7 to 289.1 | 479.7 | 1141.6 | 750 | 1190.3 | 166.98 | 193.97 |
+| fs | high | 1623.6 to 1643.9 | 547.9 to 562.9 | 347.0 to 349.6 | 549.1 | 1499.4 | 1200 | 1314.4 | 86.32 | 125.49 |
+| fs | low | 1526.9 to 1543.2 | 499.0 to 530.5 | 315.0 to 318.1 | 499.0 | 1409.6 | 1250 | 1300.6 | 65.81 | 103.55 |
 
 ### Ratios and count margins
 
@@ -133,13 +135,13 @@ The trip was tried in 300 samples in each phase:
 In the count runs at sf:
 
 - A raised row flipped in the two-row count 1 in all 30 samples in the low phase and in 4 of 30 in the high phase. No sample at sf was kept, against the 30 that condition 2 asks for.
-- The disturbed cell's high node fell to 1143 mV of 1520 mV in the low phase on nominal devices, and 1306 mV of 1620 mV in the high phase. The nominal cell kept its data.
+- The disturbed cell's high node fell to 1141.6 mV of 1520 mV in the low phase on nominal devices, and 1306 mV of 1620 mV in the high phase. The nominal cell kept its data.
 
 ### Write, read SNM and rail
 
 - **Write at fs.** On nominal devices the driver held BL at 71.6 mV against a DC write trip of 145.7 mV, a margin of 74.1 mV. T_C at fs was 372 ps on nominal devices and 354 to 474 ps over the 30 samples. Every sample wrote within 500 ps, and the bisections took 741 runs.
 - **Read SNM.** The least on the schematic was 356.5 mV at sf. The extracted cell gave 363.0 mV at sf in the signoff stage of the pinned CI run of commit 5b5a4f2 (CI budget page).
-- **Rail.** The rail current of a count 2 on the real rail ranges from 65.3 uA (ss, low phase) to 370.9 uA (ff, high phase), and that of a write reaches 382.8 uA at ff. That is up to 2.6 and 2.7 times the plan's estimate of 140 uA for a count.
+- **Rail.** The rail current of a count 2 on the real rail ranges from 65.25 uA (ss, low phase) to 370.95 uA (ff, high phase), and that of a write reaches 382.8 uA at ff. That is up to 2.6 and 2.7 times the plan's estimate of 140 uA for a count.
   - In the count runs VCL fell to 1184 mV at sf, 274 mV under the tap's 1458 mV.
   - The sizing step's periodic-drop budget, with the 1.3 ns word line and an ideal-VCL current, leaves -88.7 mV of room above the saturation edge for a write at ff (465.6 uA, a 566.1 mV drop). The 7 kOhm and 2 pF of the spec table are therefore too weak for this point. The ladder issue sizes the rail for it.
 - **Count 0.** The count 0 level stays at least 478 mV above VTH1 (fs, low phase) at every corner and phase, with the rail at its lowest in the sequence (1184 mV at sf).
