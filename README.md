@@ -187,7 +187,7 @@ The junction bias sets the bound at every corner of both columns. The least marg
 
 The count stage runs the two-row count on the schematic column with its rail, on nominal devices at every corner and in both phases of the supply square. One run a corner and phase holds four columns with the table's row count, one for each pair of weights stored in rows 0 and 1. Each column has its cells, clamp row, wire, precharge, write driver and sense amplifier, and a VCL rail of its own (the table's tap through the rail's Thevenin resistance, with its decoupling capacitor). The columns run one sequence of eight cycles, writes of row 2 and counts of rows 0 and 1 with each of the four input pairs, so that every count with a raised row follows a write and the rail's recovery is part of its level. A count that raises one row also raises DWL. VDD carries a 100 mV supply square whose edges lie within the precharge. In the high phase every access sees the corner's VDD, and in the low phase 100 mV less.
 
-The stage reads BLB at the earliest and the latest strobe that the table's word-line and CMP_EN edges allow, 1150 ps and 1350 ps after the word line's 50 % point. A threshold is a ratio of the mean supply over the square, VDD less 50 mV. VTH1 splits counts of 0 from counts of 1 and VTH2 counts of 1 from counts of 2, and each ratio is fitted on a 0.0001 grid to the largest least distance over every level at every corner and phase. The least count margin is the least distance of any level from the threshold that it must clear. The stage also reads the data of rows 0 and 1 after each count, of row 2 after each write and of every row at the end. A node within 10 % of VDD of VDD/2 counts as lost.
+The stage reads BLB at the earliest and the latest strobe that the table's word-line and CMP_EN edges allow, 1150 ps and 1350 ps after the word line's 50 % point. It runs only the long word line, which rises at the early end of its tolerance and falls at the late end, so both strobes lie inside it. The table's tolerances also let the word line fall as early as 2.25 ns and CMP_EN rise as late as 2.30 ns. Once the word line is off, the clamps no longer hold BLB, and a count of 1 reads as 2 at sf (seen in a run of this deck on the extracted blocks outside CI), so CMP_EN must rise before the word line falls. A threshold is a ratio of the mean supply over the square, VDD less 50 mV. VTH1 splits counts of 0 from counts of 1 and VTH2 counts of 1 from counts of 2, and each ratio is fitted on a 0.0001 grid to the largest least distance over every level at every corner and phase. The least count margin is the least distance of any level from the threshold that it must clear. The stage also reads the data of rows 0 and 1 after each count, of row 2 after each write and of every row at the end. A node within 10 % of VDD of VDD/2 counts as lost.
 
 The least margin must be at least the limit of the table's row count_margin (50 mV), and every cell must keep its data. Otherwise the step names the miss (count_levels or count_data) and where it lies, and writes nothing. The count section of the sizes file holds the rule, the ratios, the least margin and where it lies, whether every cell kept its data, the strobe times and the square, and for every corner and phase the range of each count's levels, the slowest settling of BLB, the lowest VCL at a strobe, the disturb level of a two-row count of 1 with the lowest high node of its rows, and the rail currents of a count of 2 and of a write.
 
@@ -198,7 +198,7 @@ The runs of `make size` on 2026-12-25 that wrote the committed sizes files gave 
 | 16 rows | 0.6678 | 0.2576 | 50.1 | ss, high phase, weights 1 and 1 with inputs 1 and 1 (a count of 2), early strobe |
 | 8 rows | 0.6596 | 0.2569 | 50.8 | ss, high phase, weights 1 and 1 with inputs 1 and 1 (a count of 2), early strobe |
 
-Every cell kept its data in both columns.
+Every cell kept its data in both columns. These margins are of the schematic. The schematic netlists give the source and drain of every device 0.29/W squares of diffusion resistance (nrd and nrs), and the extracted netlist gives none. The same deck run outside CI on the extracted cell, precharge, write driver and sense amplifier, with the clamp row on its schematic, left the least margin below the specification's 50 mV limit of count_margin at sf in the low phase of the square, for a one-input count of 1 at the late strobe. The stage runs on the schematic only, so it does not see this miss (signoff/pending, sopwise:spec:count_margin).
 
 The same decks, in fixed-seed mismatch samples, and the search that chose the rule belong to the count study, which runs outside CI: `python3 -m sopwise.count_study POINTS.json --stage nominal|samples|search` judges each count rule of a JSON list (study *Count levels with mismatch*). It adds the disturb trip of 30-cell decks at sf, T_C at fs by bisection through the write driver, and the count sequence in 30 samples at the chosen corners, and it writes one record a point to build/studies/count/results.jsonl. In its runs no point met every condition: the committed rule's raised rows flip at sf in the low phase of the supply square in every sample (signoff/pending, sopwise-review:count_point).
 
@@ -258,7 +258,7 @@ biases:
 
 timing:
   cycle: 10 ns
-  word_line: {rise: 1.00 ns, fall: 2.30 ns, tolerance: 50 ps}   # long enough for the count strobe at ss
+  word_line: {rise: 1.00 ns, fall: 2.30 ns, tolerance: 50 ps}   # CMP_EN must rise before this falls
 
 specs:
   - {name: tc, figure: write.tc_ps, max: 500 ps}
@@ -268,7 +268,7 @@ goals:
   - {figure: sense_margin, value: "spec.bl_diff / (abs(spec.sense_offset_mean) + 6 * spec.sense_offset)", min: 1}
 ```
 
-The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
+The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The timing set has no WE edge. The count study measures T_C with WE at VDD from 100 ps before the word line rises until 100 ps after it falls, with 50 ps edges at the column's pins, and the row can hold only under such a drive. A later or slower WE lengthens T_C past the specification's 500 ps limit at fs. It did so in a run outside CI on the extracted blocks, where WE and the word line each came from a sky130_fd_sc_hd__buf_4 that also drove seven more columns, so drive both at the column's pins as above. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
 
 The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where a tap near 0.9 VDD leaves more room above the saturation edge than one near 0.8 VDD (*sopwise architecture*, section "Rail budget"). The tap resistance and capacitance are the plan's estimate for one column until the ladder is built. The timing set is the datasheet timing. The sizing step's restore, rail and count runs take their edges from it, and the benches in benches/ do not use it yet.
 
