@@ -268,7 +268,7 @@ goals:
   - {figure: sense_margin, value: "spec.bl_diff / (abs(spec.sense_offset_mean) + 6 * spec.sense_offset)", min: 1}
 ```
 
-The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The timing set has no WE edge. The count study measures T_C with WE at VDD from 100 ps before the word line rises until 100 ps after it falls, with 50 ps edges at the column's pins, and the row can hold only under such a drive. A later or slower WE lengthens T_C past the specification's 500 ps limit at fs. It did so in a run outside CI on the extracted blocks, where WE and the word line each came from a sky130_fd_sc_hd__buf_4 that also drove seven more columns, so drive both at the column's pins as above. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
+The ss corner runs the kit's ss section at 1.62 V and 125 C with high resistors and capacitors. The row tc holds the critical word-line pulse width of the write bench to at most 500 ps at every corner. The timing set has no WE edge, so the count study measures T_C with WE at VDD from 100 ps before the word line rises until 100 ps after it falls, with 50 ps edges at the column's pins. Drive WE and the word line that way. A later or slower WE lengthens T_C past the specification's 500 ps limit at fs, as it did in a run outside CI on the extracted blocks where WE and the word line each came from a sky130_fd_sc_hd__buf_4 that also drove seven more columns. The row sense_offset takes the sigma of 30 mismatch samples of the sense-amplifier offset at each of the five corners and reports it against 10 mV as a stretch row. The goal sense_margin is computed from three rows of the table and must be at least 1.
 
 The default tap of 0.9 VDD keeps the clamps in the saturated-load regime, where a tap near 0.9 VDD leaves more room above the saturation edge than one near 0.8 VDD (*sopwise architecture*, section "Rail budget"). The tap resistance and capacitance are the plan's estimate for one column until the ladder is built. The timing set is the datasheet timing. The sizing step's restore, rail and count runs take their edges from it, and the benches in benches/ do not use it yet.
 
