@@ -43,6 +43,12 @@ NPC_TO_TAP_CONTACT = 90  # licon.4, NPC to a licon on tap
 NARROW_TAP = 150  # difftap.1, the least tap width
 TAP_CONTACT_END = 120  # licon.7, tap enclosure of a licon in one direction
 
+# Inset of the ring's tap from the side edges
+# The p implant must enclose the tap by its enclosure inside the block
+# (psd.5a), and a mirrored neighbour's tap must keep the tap spacing
+# across the shared edge, so the inset is the larger of the two.
+RING_INSET = max(IMPLANT_ENCLOSURE, -(-DIFF_SPACE // 2))
+
 LayoutError = block.LayoutError
 
 
@@ -117,9 +123,9 @@ class Plan:
         self.middle = width // 2
         tail = devices["tail"]
 
-        # keep the ring's side taps under the VSS edge tracks
-        # The ring's licons sit on the edge columns of the VSS vias.
-        self.ring = columns.edge + CONTACT_HALF
+        # place the ring's side taps one licon wide inside the inset
+        self.ring_contact = RING_INSET + CONTACT_HALF
+        self.ring = RING_INSET + CONTACT
         self.diff_low = self.ring + DIFF_SPACE
         self.diff_high = width - self.ring - DIFF_SPACE
         self.well_low = self.ring + TAP_TO_NWELL
@@ -131,9 +137,9 @@ class Plan:
         # contacts, which keep the poly contact spacing to p+ tap from it.
         low = self.ring + POLY_TO_TAP
         self.outer_lane = (low, low + 2 * STRAP_HALF)
-        self.outer_contact = NARROW_TAP + POLY_CONTACT_TO_PDIFF + CONTACT_HALF
+        self.outer_contact = RING_INSET + NARROW_TAP + POLY_CONTACT_TO_PDIFF + CONTACT_HALF
         self.outer_pad = (self.outer_contact - PAD_SIDE, self.outer_contact + PAD_SIDE)
-        if self.outer_pad[0] < NARROW_TAP + POLY_TO_TAP or self.outer_pad[0] > self.outer_lane[1]:
+        if self.outer_pad[0] < RING_INSET + NARROW_TAP + POLY_TO_TAP or self.outer_pad[0] > self.outer_lane[1]:
             raise LayoutError("the outer latch lane's pad does not fit between the ring and the lane")
         self.inner_lane = (self.outer_pad[1] + POLY_SPACE, self.outer_pad[1] + POLY_SPACE + 2 * STRAP_HALF)
         self.inner_pad = (self.inner_lane[0], self.inner_lane[0] + 2 * PAD_SIDE)
@@ -143,7 +149,8 @@ class Plan:
             raise LayoutError("the outer latch lane's contact comes within the li spacing of the ring")
 
         # find the latch node's lane between the ring and the isolation device's channel column
-        self.node_lane = (self.ring + LI_SPACE, self.ring + LI_SPACE + CONTACT)
+        # Beside the lane the ring's left side takes li of the least width.
+        self.node_lane = (self.narrow_li + LI_SPACE, self.narrow_li + LI_SPACE + CONTACT)
         if self.node_lane[1] + LI_SPACE > columns.left_channel - CONTACT_HALF:
             raise LayoutError("the latch node's lane comes within the li spacing of the BL channel's contact")
 
@@ -160,8 +167,8 @@ class Plan:
         # find the VDD lane between the isolation device's bitline column and the ring
         self.vdd_lane = (columns.right_channel + CONTACT_HALF + LI_SPACE,
                          columns.right_channel + CONTACT_HALF + LI_SPACE + CONTACT)
-        if self.vdd_lane[1] + LI_SPACE > width - self.ring:
-            raise LayoutError("the VDD lane comes closer to the ring than the li spacing")
+        if self.vdd_lane[1] + LI_SPACE > width - self.narrow_li:
+            raise LayoutError("the VDD lane comes closer to the ring's li than the li spacing")
 
         # place the tail right of the inner lane
         # Move the tail right in a wide block, where the inputs' drain rows
@@ -202,6 +209,16 @@ class Plan:
         # stack each half outwards from the tail
         self.tail_half = tail.width // 2
         self.rows = [self.stack(devices, half_spec["input"]) for half_spec in HALVES]
+
+        # find where the sides run bare beside the latch node's lane and the VDD lane
+        # A licon on the inset tap needs li out to the ring's inner edge, which
+        # would come within the li spacing of these lanes, so there the sides
+        # take li of the least width and no licons.
+        self.bare = {"left": [], "right": []}
+        for rows in self.rows:
+            low = rows["latch"] - LI_PAST_DIFF - LI_SPACE
+            self.bare["left"].append((low, rows["gate_contact"] + CONTACT_HALF + LI_SPACE))
+            self.bare["right"].append((low, rows["output_p"] + devices["output_p"].width + LI_PAST_DIFF + LI_SPACE))
         self.ring_t = max(rows["ring"] for rows in self.rows)
         self.edge_t = self.ring_t + max(IMPLANT_SPACE + CONTACT_HALF + IMPLANT_ENCLOSURE,
                                         M1_SPACE + VIA_PAD_HALF_HEIGHT)
@@ -454,45 +471,49 @@ def draw_ring(boxes, plan):
     bottom, top = plan.centre - plan.ring_t, plan.centre + plan.ring_t
     rows = (bottom, top)
 
-    # draw the rows across the width
-    # The rows' licons keep the tap's end enclosure from the side edges.
+    # draw the rows between the side insets
+    # The rows' licons keep the tap's end enclosure from the tap's outer edges.
     for y in rows:
-        boxes.add(TAP, 0, y - CONTACT_HALF, width, y + CONTACT_HALF)
+        boxes.add(TAP, RING_INSET, y - CONTACT_HALF, width - RING_INSET, y + CONTACT_HALF)
         boxes.add(LI, 0, y - CONTACT_HALF, width, y + CONTACT_HALF)
         boxes.add(PSDM, 0, y - CONTACT_HALF - IMPLANT_ENCLOSURE, width, y + CONTACT_HALF + IMPLANT_ENCLOSURE)
-        for x in block.cut_centres(TAP_CONTACT_END, width - TAP_CONTACT_END, CONTACT, 2 * CONTACT):
+        for x in block.cut_centres(RING_INSET + TAP_CONTACT_END, width - RING_INSET - TAP_CONTACT_END,
+                                   CONTACT, 2 * CONTACT):
             boxes.add(LICON, x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
 
     # find where the left side narrows beside the latch lanes' contacts
     # There the side is a tap of the least width with li and no licons, so
     # that it keeps the poly contact and li spacings from the contacts.
-    narrow = []
-    for rows_of_half, spec in zip(plan.rows, HALVES):
-        t = rows_of_half["pad_contact"]
-        reach = max(POLY_CONTACT_TO_PDIFF + CONTACT_HALF, PAD_END + LI_SPACE) + CONTACT_HALF
-        narrow.append(tuple(sorted((plan.centre + spec["side"] * (t - reach),
-                                    plan.centre + spec["side"] * (t + reach)))))
-    narrow.sort()
-    edges = [bottom] + [y for span in narrow for y in span] + [top]
+    reach = max(POLY_CONTACT_TO_PDIFF + CONTACT_HALF, PAD_END + LI_SPACE) + CONTACT_HALF
+    narrow = [(rows_of_half["pad_contact"] - reach, rows_of_half["pad_contact"] + reach) for rows_of_half in plan.rows]
+    left = side_pieces(plan, bottom, top, {"narrow": narrow, "bare": plan.bare["left"]})
+    right = side_pieces(plan, bottom, top, {"bare": plan.bare["right"]})
 
     # draw the sides between the rows
-    for index, (y0, y1) in enumerate(zip(edges, edges[1:])):
-        side = NARROW_TAP if index % 2 else ring
-        boxes.add(TAP, 0, y0, side, y1)
-        boxes.add(LI, 0, y0, plan.narrow_li if index % 2 else ring, y1)
-        boxes.add(PSDM, 0, y0, ring + IMPLANT_ENCLOSURE, y1)
-    boxes.add(TAP, width - ring, bottom, width, top)
-    boxes.add(LI, width - ring, bottom, width, top)
-    boxes.add(PSDM, width - ring - IMPLANT_ENCLOSURE, bottom, width, top)
+    # The p implant narrows with the tap, to keep its spacing from the lanes'
+    # poly contacts (licon.9), and the wider implant runs on past each narrow
+    # part by its enclosure, around the wider tap's corners.
+    for y0, y1, kind in left:
+        if kind == "narrow":
+            edge, past = RING_INSET + NARROW_TAP, 0
+        else:
+            edge, past = ring, IMPLANT_ENCLOSURE
+        boxes.add(TAP, RING_INSET, y0, edge, y1)
+        boxes.add(LI, 0, y0, plan.narrow_li if kind else ring, y1)
+        boxes.add(PSDM, 0, y0 - past, edge + IMPLANT_ENCLOSURE, y1 + past)
+    for y0, y1, kind in right:
+        boxes.add(TAP, width - ring, y0, width - RING_INSET, y1)
+        boxes.add(LI, width - plan.narrow_li if kind else width - ring, y0, width, y1)
+        boxes.add(PSDM, width - ring - IMPLANT_ENCLOSURE, y0, width, y1)
 
-    # contact the sides along their length, clear of the rows and the narrow parts
+    # contact the sides along their length, clear of the rows and the parts without licons
     pitch = 2 * CONTACT
-    for y in range(bottom + pitch, top - pitch + 1, pitch):
-        for x in (columns.edge, width - columns.edge):
-            clear = CONTACT_HALF + TAP_CONTACT_END
-            if x < width // 2 and any(y0 - clear < y < y1 + clear for y0, y1 in narrow):
-                continue
-            boxes.add(LICON, x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
+    clear = CONTACT_HALF + TAP_CONTACT_END
+    for x, pieces in ((plan.ring_contact, left), (width - plan.ring_contact, right)):
+        skipped = [(y0, y1) for y0, y1, kind in pieces if kind]
+        for y in range(bottom + pitch, top - pitch + 1, pitch):
+            if not any(y0 - clear < y < y1 + clear for y0, y1 in skipped):
+                boxes.add(LICON, x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
 
     # tie the rows to the VSS tracks and rails
     rails = []
@@ -501,6 +522,28 @@ def draw_ring(boxes, plan):
             boxes.add(MCON, x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
         rails.append(block.vss_row(boxes, columns, y))
     return rails
+
+
+def side_pieces(plan, bottom, top, kinds):
+    """Split a side from bottom to top into (y0, y1, kind) pieces.
+
+    kinds maps a kind to spans in t, one for each half; the rest of the
+    side has the kind "".
+    """
+    spans = []
+    for kind, spans_of_kind in kinds.items():
+        for (t0, t1), spec in zip(spans_of_kind, HALVES):
+            y0, y1 = sorted((plan.centre + spec["side"] * t0, plan.centre + spec["side"] * t1))
+            spans.append((y0, y1, kind))
+    spans.sort()
+    if spans[0][0] <= bottom or spans[-1][1] >= top or \
+            any(low[1] >= high[0] for low, high in zip(spans, spans[1:])):
+        raise LayoutError(f"the ring's side parts without licons overlap each other or the rows: {spans}")
+    pieces, y = [], bottom
+    for y0, y1, kind in spans:
+        pieces += [(y, y0, ""), (y0, y1, kind)]
+        y = y1
+    return pieces + [(y, top, "")]
 
 
 def draw(sizes, folder, cell_gds):

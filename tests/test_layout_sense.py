@@ -9,7 +9,8 @@ import pytest
 from sopwise import kit
 from sopwise.schematic import SENSE_DEVICES, SENSE_PORTS
 from sopwise.sizes import SizesError
-from test_layout_periphery import CELL_TRACKS, TRACK_NETS, WIDE_TRACKS, cell_gds, generate, nm, write_sizes
+from test_layout_periphery import CELL_TRACKS as NARROW_TRACKS
+from test_layout_periphery import TRACK_NETS, WIDE_TRACKS, cell_gds, generate, nm, write_sizes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
@@ -22,6 +23,12 @@ PORTS = {name for name, _ in SENSE_PORTS}
 TRIAL = {"isolation": (0.84, 0.15), "input_bl": (3.22, 0.25), "input_blb": (3.22, 0.25), "latch_p": (1.61, 0.25),
          "tail": (3.22, 0.15), "output_n": (0.42, 0.15), "output_p": (0.84, 0.15)}
 COUNTS = {role: sum(1 for device in SENSE_DEVICES if device[1] == role) for role in TRIAL}
+
+# Tracks of the cell drawn at the count rule's sizes
+# The periphery tests' stand-in cell, 2.40 um wide, is too narrow for the
+# sense amplifier since its ring's sides keep inside the p implant.
+CELL_TRACKS = {"width": 2540, "VSS": [(0, 140), (2400, 2540)], "BL": [(450, 590)], "VCL": [(1200, 1340)],
+               "BLB": [(1950, 2090)]}
 
 # Mirror pairs of the latch, top half first
 PAIRS = [("input_bl", "input_blb"), ("latch_p", "latch_p"), ("isolation", "isolation"), ("output_p", "output_p"),
@@ -257,6 +264,37 @@ def test_trial_ring_with_a_cut_fails(trial):
     assert report.code == check_layout.FAILED
 
 
+@pytest.mark.parametrize("implant, other", [(kit.PSDM, kit.NSDM), (kit.NSDM, kit.PSDM)])
+def test_trial_implants_enclose_their_taps_and_diffusions(trial, implant, other):
+    print(f"{implant} encloses its taps and diffusions by {kit.IMPLANT_ENCLOSURE} nm inside the block (psd.5a, nsd.5a)")
+    layout, top = read_top(trial)
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    implanted = region(implant)
+    inside = (region(kit.TAP) + region(kit.DIFF)).merged() & implanted
+    assert not inside.is_empty()
+    assert (inside & region(other)).is_empty()
+    short = implanted.enclosing_check(inside, kit.IMPLANT_ENCLOSURE)
+    print("short enclosures:", [str(pair.to_dtype(layout.dbu)) for pair in short.each()])
+    assert short.is_empty()
+
+
+def test_mirrored_neighbours_keep_the_tap_spacing(trial):
+    print("the block beside its mirror image on each side keeps the tap and diffusion spacing across the shared edges")
+    layout, top = read_top(trial)
+    width = top.bbox().width()
+    row = layout.create_cell("row")
+    for trans in (db.Trans(0, 0), db.Trans(db.Trans.M90, 2 * width, 0), db.Trans(2 * width, 0)):
+        row.insert(db.CellInstArray(top.cell_index(), trans))
+    for layer in (kit.TAP, kit.DIFF):
+        shapes = db.Region(row.begin_shapes_rec(layout.layer(*layer))).merged()
+        assert shapes.space_check(kit.DIFF_SPACE).is_empty(), layer
+    taps = db.Region(row.begin_shapes_rec(layout.layer(*kit.TAP))).merged()
+    assert taps.count() == 3 * db.Region(top.begin_shapes_rec(layout.layer(*kit.TAP))).merged().count()
+
+
 @pytest.mark.parametrize("layer, space", [
     (kit.NWELL, kit.NWELL_SPACE), (kit.NSDM, kit.IMPLANT_SPACE), (kit.PSDM, kit.IMPLANT_SPACE),
     (kit.DIFF, kit.DIFF_SPACE), (kit.TAP, kit.DIFF_SPACE), (kit.POLY, kit.POLY_SPACE), (kit.LI, kit.LI_SPACE),
@@ -316,28 +354,63 @@ def test_sense_follows_a_wider_cell(tmp_path):
     assert lefts == [0, 470, 1230, 1990, 2460]
 
 
+def centred_tracks(width):
+    """Return the tracks of a cell of a width, with the shield in the middle."""
+    middle = width // 2
+    return {"width": width, "VSS": [(0, 140), (width - 140, width)], "BL": [(450, 590)],
+            "VCL": [(middle - 70, middle + 70)], "BLB": [(width - 590, width - 450)]}
+
 
 # With 0.15 um inputs the BLB half's drain row meets the li of its lane
-# contact at a width of 2680 nm, and a gap narrower than the li spacing
-# opens between them up to 3010 nm. From 3020 nm the drain rows come within
-# the li spacing of the tail's drain row unless the tail moves right. 3140 nm
-# is the widest cell drawn with every cell length at 0.15 or 0.5 um.
-@pytest.mark.parametrize("width", [2400, 2680, 2690, 3010, 3020, 3140])
+# contact at a width of 2960 nm, and a gap narrower than the li spacing
+# opens between them up to 3280 nm. From 3290 nm the drain rows come within
+# the li spacing of the tail's drain row unless the tail moves right. 2480 nm
+# is the narrowest cell that takes the trial's 0.15 um tail, and 3140 nm the
+# widest cell drawn with every cell length at 0.15 or 0.5 um.
+@pytest.mark.parametrize("width", [2480, 2960, 2970, 3140, 3280, 3290])
 def test_latch_node_li_keeps_its_spacing_as_the_cell_widens(tmp_path, width):
     print(f"a cell {width} nm wide with short inputs leaves no li gap below the li spacing")
-    middle = width // 2
-    tracks = {"width": width, "VSS": [(0, 140), (width - 140, width)], "BL": [(450, 590)],
-              "VCL": [(middle - 70, middle + 70)], "BLB": [(width - 590, width - 450)]}
-    gds = build(tmp_path, dict(TRIAL, input_bl=(3.22, 0.15), input_blb=(3.22, 0.15)), tracks)
+    gds = build(tmp_path, dict(TRIAL, input_bl=(3.22, 0.15), input_blb=(3.22, 0.15)), centred_tracks(width))
     layout, top = read_top(gds)
     li = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI))).merged()
     assert li.space_check(kit.LI_SPACE).is_empty()
 
 
+# Across the top half's pad row and the tail, in nm: the ring's inset 135,
+# its narrow tap 150, the poly contact's spacing to p+ tap 235, the contact
+# 170 and its poly 50, the poly spacing 210, the inner lane 150, poly to
+# diffusion 75, the tail's diffusion 730, the diffusion to tap spacing 270,
+# the ring's tap 170 and its inset 135 add up to 2480.
+@pytest.mark.parametrize("width, fits", [(2480, True), (2470, False)])
+def test_tail_fits_from_a_cell_width(tmp_path, width, fits):
+    print(f"a cell {width} nm wide takes the trial's 0.15 um tail: {fits}")
+    sizes = nm(TRIAL)
+    generate(tmp_path, sense, sizes)
+    cell = cell_gds(tmp_path / "cell.gds", centred_tracks(width))
+    if fits:
+        layout, drawn_width, _height = sense.draw(sizes, tmp_path, cell)
+        assert drawn_width == width
+    else:
+        with pytest.raises(block.LayoutError, match="device sopwise_sense_tail .* past the ring's diffusion spacing"):
+            sense.draw(sizes, tmp_path, cell)
+
+
+@pytest.mark.xfail(strict=True, raises=block.LayoutError,
+                   reason="listed miss: the ring's sides keep the p implant's enclosure and the tap spacing inside "
+                          "the block, so the sense amplifier needs a cell 2.48 um wide for a 0.15 um tail, and the "
+                          "cell with 0.15 um access and clamp devices, as drawn before the count study, is 2.40 um "
+                          "wide (the count rule's cell is 2.54 um)")
+def test_sense_fits_the_narrowest_cell(tmp_path):
+    print("the sense amplifier draws in the periphery tests' 2.40 um stand-in cell")
+    sizes = nm(TRIAL)
+    generate(tmp_path, sense, sizes)
+    sense.draw(sizes, tmp_path, cell_gds(tmp_path / "cell.gds", NARROW_TRACKS))
+
+
 @pytest.mark.parametrize("role, size, complaint", [
     ("tail", (3220, 300), "device sopwise_sense_tail .* does not fit"),
     ("latch_p", (1610, 700), "device sopwise_sense_latch_p .* does not fit"),
-    ("isolation", (840, 450), "device sopwise_sense_isolation .* does not fit"),
+    ("isolation", (840, 540), "device sopwise_sense_isolation .* does not fit"),
     ("input_blb", (3220, 700), "device sopwise_sense_input_blb .* does not fit"),
 ])
 def test_draw_refuses_a_device_that_does_not_fit(tmp_path, role, size, complaint):

@@ -287,7 +287,7 @@ Note that the inner neighbour of each bitline on met1 is VCL, not VSS.
 | sopwise_write | 2.540 x 26.760 | 67.970 |
 | sopwise_sense | 2.540 x 28.400 | 72.136 |
 
-The sizes are those of the committed abstracts and of the signoff stage of the pinned CI run in the CI budget page (commit 5b5a4f2). The drawn sizes change with the sizes file, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks.
+The sizes are those of the committed abstracts and of the signoff stage of the pinned CI run in the CI budget page (commit 5b5a4f2). The drawn sizes change with the sizes file, and `make update-lef` copies the new abstracts to lef/. The precharge, the write driver and the sense amplifier take the cell's width and the x of its five full-height met1 tracks from the drawn cell, so a column can stack them above or below the cells. Their devices are stacked up the column between the tracks and wired on li1, poly and met2. PRE_B, WE, SAE, VDD and VSS run across the whole width on met2, while DIN and DOUT are met2 pins clear of both side edges, so that columns side by side share the shared controls and keep their own data. The track that the cell uses for VCL is a VSS shield in these blocks. The sense amplifier's substrate ring keeps its tap 0.135 um inside each side edge, so that the p implant encloses it by the kit's 0.125 um within the block and the tap of a mirrored neighbour stays 0.27 um away. With a tail 0.15 um long the block therefore needs a cell at least 2.48 um wide (tests/test_layout_sense.py draws it at 2.48 um and refuses 2.47 um), and the cell at the count rule's sizes is 2.540 um wide.
 
 ### The layout check
 
