@@ -396,10 +396,10 @@ def test_tail_fits_from_a_cell_width(tmp_path, width, fits):
 
 
 @pytest.mark.xfail(strict=True, raises=block.LayoutError,
-                   reason="listed miss: the ring's sides keep the p implant's enclosure and the tap spacing inside "
-                          "the block, so the sense amplifier needs a cell 2.48 um wide for a 0.15 um tail, and the "
-                          "cell with 0.15 um access and clamp devices, as drawn before the count study, is 2.40 um "
-                          "wide (the count rule's cell is 2.54 um)")
+                   reason="listed miss sopwise-layout:sense_narrow_cell: the ring's sides keep the p implant's "
+                          "enclosure and the tap spacing inside the block, so the sense amplifier needs a cell 2.48 um "
+                          "wide for a 0.15 um tail, and the cell with 0.15 um access and clamp devices, as drawn "
+                          "before the count study, is 2.40 um wide (the count rule's cell is 2.54 um)")
 def test_sense_fits_the_narrowest_cell(tmp_path):
     print("the sense amplifier draws in the periphery tests' 2.40 um stand-in cell")
     sizes = nm(TRIAL)
